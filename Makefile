@@ -31,8 +31,6 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: pytest signoff
-	@echo "--- signoff/pending"
-	@cat signoff/pending
 
 # refresh the locked files; CI uses the committed copy
 lock:

@@ -1,0 +1,77 @@
+* junrot settling: integrator 1 loaded by integrator 2, the adder and the flash, full DAC steps in scan
+.param scan = 1
+.param vdiff = 0
+.param stretch = 1
+.param tclk = {3.25521u * stretch}
+.param tramp = 2u
+.param tstart = {tramp}
+.param trelease = {tstart + 2.5 * tclk - tclk / 64}
+.csparam tclk = {tclk}
+.csparam tstart = {tstart}
+
+.include ../netlist/integrator1_core.sp
+.include ../netlist/integrator1.sp
+.include ../netlist/integrator2.sp
+.include stimulus.sp
+
+Xclk PH1 PH1D PH2 PH2D PH3 PH4 LATCH RSTN SCAN P1 P1B P1D P1DB P2 P2B P2D P2DB P3 P3B P4 P4B
++ LAT RST RSTB SCANI SCANB vdd 0 clock_buffers
+Xbias IBIAS SCANI SCANB VBP VBPC VBNC VBN vdd 0 bias
+Xint1 INP INN VREFP VREFN VCM VCMI SEL SEL SEL SEL SEL SEL SEL V1P V1N VBP VBPC VBNC VBN
++ P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB vdd 0 integrator1
+Xint2 V1P V1N VCM VCMI V2P V2N VBP VBPC VBNC VBN P1 P1B P2 P2B P3 P3B P4 P4B RST RSTB vdd 0
++ integrator2
+Xadd INP INN V2P V2N YP YN VCM P1 P1B P2 P2B vdd 0 adder
+Xlad VREFP VREFN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 0 ladder
+Xcmp0 YP YN TAP0 TAP6 LAT T0 vdd 0 comparator
+Xcmp1 YP YN TAP1 TAP5 LAT T1 vdd 0 comparator
+Xcmp2 YP YN TAP2 TAP4 LAT T2 vdd 0 comparator
+Xcmp3 YP YN TAP3 TAP3 LAT T3 vdd 0 comparator
+Xcmp4 YP YN TAP4 TAP2 LAT T4 vdd 0 comparator
+Xcmp5 YP YN TAP5 TAP1 LAT T5 vdd 0 comparator
+Xcmp6 YP YN TAP6 TAP0 LAT T6 vdd 0 comparator
+
+* all seven units flip together every clock, so V1 takes a full DAC step in each phase 1
+Vsel seld 0 pulse(0 {vdd} {tstart + tclk / 2} {edge} {edge} {tclk - edge} {2 * tclk})
+Rsel seld SEL 100
+
+.control
+save v(V1P) v(V1N)
+let step = 8
+let tend = tstart + step * tclk + tclk * (1 / 2 - 1 / 32) - 3n
+let tbegin = tstart + step * tclk - 3n
+let tend2 = tend + tclk
+let tbegin2 = tbegin + tclk
+let tmax = tclk / 50
+tran 1n $&tend2 0 $&tmax
+meas tran va1 find v(V1P,V1N) at=$&tbegin
+meas tran va2 find v(V1P,V1N) at=$&tend
+meas tran va3 find v(V1P,V1N) at=$&tbegin2
+meas tran va4 find v(V1P,V1N) at=$&tend2
+
+* the same sequence with every phase eight times longer gives the settled steps
+alterparam stretch = 8
+reset
+let tend = tstart + step * tclk * 8 + tclk * 8 * (1 / 2 - 1 / 32) - 3n
+let tbegin = tstart + step * tclk * 8 - 3n
+let tend2 = tend + tclk * 8
+let tbegin2 = tbegin + tclk * 8
+let tmax = tclk * 8 / 50
+tran 1n $&tend2 0 $&tmax
+meas tran vb1 find v(V1P,V1N) at=$&tbegin
+meas tran vb2 find v(V1P,V1N) at=$&tend
+meas tran vb3 find v(V1P,V1N) at=$&tbegin2
+meas tran vb4 find v(V1P,V1N) at=$&tend2
+
+let stepa = va2 - va1
+let stepb = vb2 - vb1
+let stepa2 = va4 - va3
+let stepb2 = vb4 - vb3
+let error1 = abs(stepa - stepb) / abs(stepb) * 100
+let error2 = abs(stepa2 - stepb2) / abs(stepb2) * 100
+let error_pct = (error1 + error2 + abs(error1 - error2)) / 2
+let step_mv = stepb * 1000
+print step_mv
+print error_pct
+.endc
+.end

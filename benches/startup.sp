@@ -1,0 +1,37 @@
+* junrot startup: supply ramp, RSTN released in the third clock, output common modes of both integrators
+.param scan = 0
+.param vdiff = 0
+.param tclk = {scan > 0.5 ? 3.25521u : 52.0833u}
+.param tramp = 2u
+.param tstart = {tramp}
+.param trelease = {tstart + 2.5 * tclk - tclk / 64}
+.csparam tstop = {tstart + 24 * tclk}
+.csparam tmax = {tclk / 50}
+
+.include ../netlist/integrator1_core.sp
+.include ../netlist/integrator1.sp
+.include ../netlist/integrator2.sp
+.include ../netlist/dwa.sp
+.include ../netlist/junrot.sp
+.model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa.vvp"]
+.include stimulus.sp
+
+Xdut INP INN VREFP VREFN VCM VCMI IBIAS PH1 PH1D PH2 PH2D PH3 PH4 LATCH SCAN RSTN
++ T0 T1 T2 T3 T4 T5 T6 vdd 0 junrot
+
+* the comparator outputs see the pins of the next stage
+CT0 T0 0 5f
+CT1 T1 0 5f
+CT2 T2 0 5f
+CT3 T3 0 5f
+CT4 T4 0 5f
+CT5 T5 0 5f
+CT6 T6 0 5f
+
+
+.control
+save v(PH1) v(PH2) v(VCM) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+tran 1n $&tstop 0 $&tmax
+wrdata commonmode.txt v(PH1) v(PH2) v(VCM) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.endc
+.end

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the
+plan and worked concrete cases through it by hand. A second reading of the plan added the reset case at
+the end of the table. Every case below is one that held for the plan as first written. The fix is the one
+the design now carries, and the last column names what shows it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With a selected P-side DAC unit going from VREFP to VREFN, the DAC charge adds to the input charge.
+       At +0.45 V the first code is 6, V1 grows by about 0.26 V a clock, OTA1 saturates in the second
+       clock and the output sticks at code 7.
+     - serious
+     - A selected P-side unit takes VREFN in phase 2 and VREFP in phase 1, and the N side mirrors it. The
+       loop equations in the architecture carry the sign.
+     - loop bench at -0.45 V and +0.45 V (mean_code), and its v1_first_mv figure, V1 at the end of the
+       first clock after reset, which stays at a few mV when the sign is right
+   * - 2
+     - Scan-speed settling at fast_hot. The first budget left out integrator 2's sampling capacitors on
+       V1, the slewing after the summing-node kick and the wiring. OTA1's gm drops with temperature and
+       the full step needs about the whole 1.53 us phase; OTA2 at a quarter current leaves a tail of
+       0.1 to 0.2 % on V1 through the non-delayed capacitor.
+     - serious
+     - Cf2 of one Cu with 4 Cu and 2 Cu sampling capacitors, OTA1 sized for 30 uS at fast_hot in scan,
+       OTA2 at half OTA1's current with a time constant of at most 250 ns.
+     - settle bench: integrator 1 with its switches, loaded by integrator 2, the adder and the seven
+       comparators at transistor level, full DAC steps in scan at every corner
+   * - 3
+     - Flicker noise and offset were budgeted on the input pair alone. The NMOS sinks carry more current
+       than a pair device and reach the input with the square of their gm ratio, and the PMOS sources add
+       as much again, so the noise comes to about 42 uVrms and the offset to 9.3 mV at 3 sigma.
+     - serious
+     - The input pair, the NMOS sinks and the PMOS sources are all sized for both budgets by their gm
+       ratios, and the output branches carry no more than the pair current.
+     - sizing comments in the OTA netlist (gm/ID tables), ota1_dc's early noise figure from .noise of
+       every device, and ota1_offset over 30 mismatch samples
+   * - 4
+     - The CMFB control node and the summing nodes touch only capacitors, junctions and gates, so .op
+       settles where leakage balances. With the CMFB acting on the NMOS sinks the outputs rail, and gain,
+       offset, phase margin and noise are all computed at a false bias.
+     - serious
+     - Every OTA bench starts from the CMFB's converged state and prints the output common mode it
+       started from, failing beyond 20 mV from VCM.
+     - ota1_dc, ota1_loop and ota2_loop, each with its start check
+   * - 5
+     - Reset by shorting Cf1 and Cf2 puts the summing nodes at VCM. At slow_cold the PMOS pair would need
+       its sources above the supply, so the pair is off in reset, and V1 at release is set by mismatch.
+     - minor
+     - RSTN ties the summing nodes to VCMI and the outputs to VCM, so the feedback capacitors keep their
+       normal charge.
+     - startup bench at slow_cold, both speeds
+   * - 6
+     - A DAC unit's PMOS and NMOS switches change through separate gate paths when the selection changes,
+       and a skew shorts VREFP to VREFN for a moment.
+     - minor
+     - One non-overlapping driver a unit, fed from PH1D and PH2D and shared by the P and N halves.
+     - the DAC unit's block bench (overlap margin at each corner) and the loop's power figure, which
+       contains the reference current
+   * - 7
+     - The plan's blocks came to about 650 MOS against a cap of 600, and a fault aimed at a loop row
+       would rerun twelve loops, pushing a two-core CI run past two hours.
+     - minor
+     - At most 700 MOS and 9 minutes of one core a loop run, DAC gating shared by both halves, and every
+       circuit fault aimed at a block row.
+     - cpu_s of every loop run, printed by the loop bench and given in the README
+   * - 8
+     - The comparators load the passive adder, whose gain falls to about 0.8. The loop then holds a DC
+       term in V2 of up to 79 mV at 0.45 V, and V2 peaks near 0.25 V against a swing of 0.2 V.
+     - minor
+     - Ladder taps scaled by the adder gain measured with the comparator load, and 0.3 V of swing for
+       OTA2.
+     - adder block bench (gain with seven comparators), loop at +-0.45 V at slow_cold with its
+       v2_peak_mv figure
+   * - 9
+     - RSTN cleared only the DWA pointer, so the selection stays unknown until the first PH2 edge, the
+       reset test in Icarus fails and the bridges drive mid-level into every DAC switch.
+     - minor
+     - RSTN clears pointer and selection at once, asynchronously.
+     - the DWA wrapper's block bench, and the startup bench; the Icarus reset test is not built yet
+   * - 10
+     - PH1 falling and LATCH rising came from separate buffer chains at the same instant. If LATCH leads,
+       about 5 fC of kickback from seven comparators reaches the input through the adder and is sampled,
+       about 1 mV at 0.45 V, which the model does not carry.
+     - minor
+     - LATCH rises T/256 after PH1 falls, which leaves 7T/256 (89 ns in scan) for the DWA.
+     - the agreement rows, once the model exists
+   * - 11
+     - The plan called a 7 um by 7 um plate the smallest cap_cmim, although the kit allows smaller ones.
+     - minor
+     - The unit is 7 um by 7 um for kT/C, not because of the kit's minimum.
+     - none needed
+   * - 12
+     - The startup bench held RSTN low until the CMFB had converged, and reset ties the outputs to VCM, so
+       the bench saw the outputs at VCM from the start and reported about 0 clocks however slow the CMFB
+       was. With sense capacitors ten times the refresh capacitors and the control node 0.4 V off, a part
+       released after 16 clocks still has its output common mode about 90 mV off.
+     - serious
+     - RSTN is held low for two clocks after the supply ramp and released in the third, between the rise
+       of LATCH and the rise of PH2, in every bench. The startup count runs from the end of the ramp, so
+       the reset clocks count too, and the CMFB refresh capacitors are at least half the sense
+       capacitors.
+     - startup bench at every corner, both speeds, and the loop bench, which uses the same reset length
