@@ -39,7 +39,7 @@ module dwa (
             sel     <= '0;
         end else begin
             sel     <= window[UNITS-1:0] | window[2*UNITS-1:UNITS];
-            pointer <= (sum >= UNITS) ? 3'(sum - UNITS) : sum[2:0];
+            pointer <= (sum >= 4'(UNITS)) ? 3'(sum - 4'(UNITS)) : sum[2:0];
         end
     end
 
