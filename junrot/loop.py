@@ -55,12 +55,13 @@ def main():
     (folder / "run.sp").write_text(deck(header, netlist, ROOT / "benches" / "loop.sp"))
     try:
         cpu = run_ngspice(folder)
-        figures = measure.loop_figures(folder, vdiff)
+        figures = measure.measure(folder / "codes.txt", folder / "supplies.txt", vdiff)
+        figures.update(measure.state_figures(folder / "states.txt"))
     except (RuntimeError, measure.MeasureError) as failure:
         sys.exit(f"loop: {failure}")
     print(f"cpu_s = {cpu:.1f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -164,6 +164,31 @@ def measure(codes_path, power_path, vdiff, vrefp=0.9, vrefn=0.3, sources=SOURCES
     }
 
 
+def falling_crossings(time, signal, vdd, after=-math.inf):
+    """Times at which the signal falls through VDD/2, later than `after`."""
+    return rising_crossings(time, [v - x for v, x in zip(vdd, signal)], vdd, after)
+
+
+def state_figures(states_path):
+    """V1 at the end of the first phase 1 after release, and the peak of |V2| after release,
+    both differential, in mV.
+
+    The states file holds v(vdd), v(ph1), v(rstn), v(v1p), v(v1n), v(v2p), v(v2n).
+    """
+    time, (vdd, ph1, rstn, v1p, v1n, v2p, v2n) = read_wrdata(states_path, 7)
+    releases = rising_crossings(time, rstn, vdd)
+    if not releases:
+        raise MeasureError(f"{states_path}: RSTN never rises through VDD/2")
+    release = releases[0]
+    ends = falling_crossings(time, ph1, vdd, after=release)
+    if not ends:
+        raise MeasureError(f"{states_path}: PH1 never falls after the release")
+    first = ends[0] - 5e-9
+    v1_first = value_at(time, v1p, first) - value_at(time, v1n, first)
+    v2_peak = max(abs(p - n) for t, p, n in zip(time, v2p, v2n) if t > release)
+    return {"v1_first_mv": v1_first * 1e3, "v2_peak_mv": v2_peak * 1e3}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m junrot.measure", description=__doc__.splitlines()[0])
     parser.add_argument("--codes", required=True,

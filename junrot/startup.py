@@ -1,62 +1,46 @@
-"""Start-up measurement: clocks from the end of the supply ramp until both output common modes stay near VCM.
+"""Start-up count: clocks from the end of the supply ramp until both output common modes stay near VCM.
 
-Run after benches/startup.sp as its post script; reads commonmode.txt in SIGNOFF_DIR.
+Run as the post script of benches/startup.sp; reads commonmode.txt in SIGNOFF_DIR, which holds
+v(vdd), v(ph1), v(ph2), v(vcm), v(v1p), v(v1n), v(v2p), v(v2n).
 """
 
 import os
 import sys
 from pathlib import Path
 
-from junrot.measure import MeasureError, crossings, read_wrdata
+from junrot.measure import MeasureError, falling_crossings, read_wrdata, rising_crossings, value_at
 
 TOLERANCE = 10e-3
-NAMES = ["ph1", "ph2", "vcm", "v1p", "v1n", "v2p", "v2n"]
 
 
-def sample(time, wave, instants):
-    """Wave value at each instant, by linear interpolation."""
-    values, index = [], 0
-    for instant in instants:
-        while index + 1 < len(time) and time[index + 1] < instant:
-            index += 1
-        if index + 1 >= len(time):
-            raise MeasureError(f"no data at {instant:.6g} s")
-        share = (instant - time[index]) / (time[index + 1] - time[index])
-        values.append(wave[index] + share * (wave[index + 1] - wave[index]))
-    return values
-
-
-def settle_clocks(data, vdd, tolerance=TOLERANCE):
-    """Clocks, counted from the first rise of PH1 (the end of the ramp), until every later end-of-phase
-    sample of both common modes lies within tolerance of VCM."""
-    time = data["time"]
-    starts = crossings(time, data["ph1"], vdd / 2, rising=True)
+def settle_clocks(time, vectors, tolerance=TOLERANCE):
+    """Clocks counted from the first rise of PH1, which starts at the end of the ramp, up to the last
+    clock that holds an end-of-phase sample of either common mode outside the tolerance."""
+    vdd, ph1, ph2, vcm, v1p, v1n, v2p, v2n = vectors
+    starts = rising_crossings(time, ph1, vdd)
     if len(starts) < 3:
         raise MeasureError("fewer than three clocks in the record")
-    ends = sorted(crossings(time, data["ph1"], vdd / 2, rising=False)
-                  + crossings(time, data["ph2"], vdd / 2, rising=False))
+    ends = sorted(falling_crossings(time, ph1, vdd) + falling_crossings(time, ph2, vdd))
     # a few ns before each falling edge, where the phase has settled
     instants = [edge - 5e-9 for edge in ends if edge > starts[0]]
-    vcm = sample(time, data["vcm"], instants)
-    bad_clock = 0
-    for node_p, node_n in (("v1p", "v1n"), ("v2p", "v2n")):
-        pos = sample(time, data[node_p], instants)
-        neg = sample(time, data[node_n], instants)
-        for instant, p, n, ref in zip(instants, pos, neg, vcm):
-            if abs((p + n) / 2 - ref) > tolerance:
-                bad_clock = max(bad_clock, sum(1 for s in starts if s <= instant))
-    if bad_clock >= len(starts):
-        raise MeasureError(f"the common modes were still outside {tolerance * 1e3:.0f} mV "
-                           f"of VCM in the last clock ({len(starts)} simulated)")
-    return bad_clock
+    last_bad = 0
+    for instant in instants:
+        ref = value_at(time, vcm, instant)
+        for pos, neg in ((v1p, v1n), (v2p, v2n)):
+            mid = (value_at(time, pos, instant) + value_at(time, neg, instant)) / 2
+            if abs(mid - ref) > tolerance:
+                last_bad = max(last_bad, sum(1 for start in starts if start <= instant))
+    if last_bad >= len(starts):
+        raise MeasureError(f"a common mode was still more than {tolerance * 1e3:.0f} mV from VCM "
+                           f"in the last of {len(starts)} clocks")
+    return last_bad
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
-        data = read_wrdata(folder / "commonmode.txt", NAMES)
-        print(f"clocks = {settle_clocks(data, vdd)}")
+        time, vectors = read_wrdata(folder / "commonmode.txt", 8)
+        print(f"clocks = {settle_clocks(time, vectors)}")
     except MeasureError as failure:
         sys.exit(f"startup: {failure}")
 
