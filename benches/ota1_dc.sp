@@ -1,0 +1,198 @@
+* ota1_dc: ota1 DC gain, offset and noise in the first integrator network
+
+.param scan=0
+.param tclk={scan > 0.5 ? 3.255u : 52.08u}
+.param cf=4.179p
+.param iramp={cf*0.1/(8*tclk)}
+
+* supply, references, bias current
+Vdd vdd 0 {vdd}
+Vcm vcm_src 0 0.6
+Rcm vcm_src vcm 100
+Vcmi vcmi_src 0 0.3
+Rcmi vcmi_src vcmi 100
+Ibias vdd ibias 250n
+Vscan scan_src 0 {scan*vdd}
+Rscan scan_src scan 100
+Vscanb scanb_src 0 {(1-scan)*vdd}
+Rscanb scanb_src scanb 100
+
+* clocks: refresh on PH1, share on PH2
+Vphr phr_src 0 pulse({vdd} 0 {tclk/2-tclk/32} 2n 2n {tclk/2+tclk/32-2n} {tclk})
+Vphrb phrb_src 0 pulse(0 {vdd} {tclk/2-tclk/32} 2n 2n {tclk/2+tclk/32-2n} {tclk})
+Vphs phs_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-tclk/32-2n} {tclk})
+Vphsb phsb_src 0 pulse({vdd} 0 {tclk/2} 2n 2n {tclk/2-tclk/32-2n} {tclk})
+Rphr phr_src phr 100
+Rphrb phrb_src phrb 100
+Rphs phs_src phs 100
+Rphsb phsb_src phsb 100
+
+* blocks
+Xbias ibias scan scanb vbp vbpc vbnc vbn vdd 0 bias
+Xota inp inn outp outn cmc vbp vbpc vbnc vbn vdd 0 ota1
+Xcmfb outp outn cmc vcm vbn phr phrb phs phsb vdd 0 sc_cmfb
+Vprobe sump inp 0 ac 1
+
+* integrator network in phase 1: Cf1, the DAC array, integrator 2 sampling caps
+XCFP sump outn cap_cmim w=52.73u l=52.73u
+XCFN sumn outp cap_cmim w=52.73u l=52.73u
+XCAP sump 0 cap_cmim w=7u l=49.3u
+XCAN sumn 0 cap_cmim w=7u l=49.3u
+XCLP outp 0 cap_cmim w=7u l=42.3u
+XCLN outn 0 cap_cmim w=7u l=42.3u
+XWSP sump 0 cparasitic c=50f
+XWSN sumn 0 cparasitic c=50f
+XWOP outp 0 cparasitic c=50f
+XWON outn 0 cparasitic c=50f
+Vlink sumn inn 0
+
+* reset for the first 8 clocks; held off while the servo sets .op for .noise
+Vrst rst_pwl 0 pwl(0 {vdd} {8*tclk} {vdd} {8*tclk+2n} 0)
+Vrstoff rst rst_pwl 0
+Srsp sump vcmi rst 0 reset
+Srsn sumn vcmi rst 0 reset
+Srop outp vcm rst 0 reset
+Sron outn vcm rst 0 reset
+.model reset sw vt={vdd/2} vh=0 ron=1k roff=1e16
+
+* ramp of the differential output: 0, -0.2 V, +0.2 V, -0.1 V
+Iramp 0 sump pwl(0 0 {16*tclk} 0 {16*tclk+1n} {-iramp} {24*tclk} {-iramp} {24*tclk+1n} {iramp}
++ {40*tclk} {iramp} {40*tclk+1n} {-iramp} {52*tclk} {-iramp} {52*tclk+1n} 0)
+Iramn sumn 0 pwl(0 0 {16*tclk} 0 {16*tclk+1n} {-iramp} {24*tclk} {-iramp} {24*tclk+1n} {iramp}
++ {40*tclk} {iramp} {40*tclk+1n} {-iramp} {52*tclk} {-iramp} {52*tclk+1n} 0)
+
+* bench servo for .op and .noise: it holds the sense-cap charge that the clocked CMFB
+* converges to, and grounds the summing nodes for AC so that .noise reads the OTA's own
+* input voltage noise rather than gate-current noise integrated on Cf
+Bservop servop 0 v=v(outn)-0.3
+Bservon servon 0 v=v(outp)-0.3
+Bservoc servoc 0 v=(v(outp)+v(outn))/2-0.6+v(vbn)
+Rservop servop servop_l 1
+Rservon servon servon_l 1
+Rservoc servoc servoc_l 1
+Lservop servop_l inp 1e18
+Lservon servon_l inn 1e18
+Lservoc servoc_l cmc 1e18
+Racp sump sump_ac 1
+Racn sumn sumn_ac 1
+Cacp sump_ac 0 1
+Cacn sumn_ac 0 1
+Vtclk tclk 0 {tclk}
+Vscanv scanv 0 {scan}
+
+.control
+set num_threads=1
+
+* converged state from the servo
+alter vrstoff dc=-1.2
+op
+let cmc_now = v(cmc)
+let tclk_now = v(tclk)
+let scan_now = v(scanv)
+set cmc_op = $&cmc_now
+set tclk = $&tclk_now
+set scan = $&scan_now
+if $scan < 0.5
+  noise v(outp,outn) vprobe dec 20 0.1 18.75
+  setplot noise2
+  let noise_now = inoise_total*1e6
+  set noise_uv = $&noise_now
+end
+
+* clocked transient with the servo open
+alter rservop = 1e16
+alter rservon = 1e16
+alter rservoc = 1e16
+alter racp = 1e16
+alter racn = 1e16
+alter vrstoff dc=0
+let tstop = 52*$tclk
+let tstep = $tclk/16
+let tmax = $tclk/20
+tran $&tstep $&tstop 0 $&tmax
+linearize v(outp) v(outn) v(sump) v(sumn) v(cmc)
+
+* one sample a clock, late in phase 1
+let nsamp = 52
+let vod = vector(nsamp)
+let vid = vector(nsamp)
+let k = 0
+while k < nsamp
+  let i = 16*k + 7
+  let vod[k] = v(outp)[i] - v(outn)[i]
+  let vid[k] = v(sump)[i] - v(sumn)[i]
+  let k = k + 1
+end
+let i = 16*15 + 7
+let vocm_start_mv = ((v(outp)[i] + v(outn)[i])/2 - 0.6)*1000
+let cmc_diff_mv = (v(cmc)[i] - $cmc_op)*1000
+echo "vocm_start_mv = $&vocm_start_mv"
+echo "cmc_diff_mv = $&cmc_diff_mv"
+
+* least incremental gain over two-clock windows inside each ramp
+let gmin = 1e9
+let k = 25
+while k < 38
+  let g = (vod[k+2]-vod[k])/(vid[k+2]-vid[k])
+  if g < gmin
+    let gmin = g
+  end
+  let k = k + 1
+end
+let k = 41
+while k < 50
+  let g = (vod[k+2]-vod[k])/(vid[k+2]-vid[k])
+  if g < gmin
+    let gmin = g
+  end
+  let k = k + 1
+end
+let k = 17
+while k < 22
+  let g = (vod[k+2]-vod[k])/(vid[k+2]-vid[k])
+  if g < gmin
+    let gmin = g
+  end
+  let k = k + 1
+end
+
+* offset: summing-node difference where the output crosses zero, both directions
+let k = 24
+let up = 0
+while k < 40
+  if vod[k] <= 0
+    if vod[k+1] > 0
+      let up = vid[k] - vod[k]*(vid[k+1]-vid[k])/(vod[k+1]-vod[k])
+    end
+  end
+  let k = k + 1
+end
+let k = 40
+let down = 0
+while k < 51
+  if vod[k] >= 0
+    if vod[k+1] < 0
+      let down = vid[k] - vod[k]*(vid[k+1]-vid[k])/(vod[k+1]-vod[k])
+    end
+  end
+  let k = k + 1
+end
+
+if abs(vocm_start_mv) < 20
+  if abs(cmc_diff_mv) < 3
+    let gain_db = 20*log10(gmin)
+    let offset_mv = (up + down)/2*1000
+    echo "gain_db = $&gain_db"
+    echo "offset_mv = $&offset_mv"
+    if $scan < 0.5
+      echo "noise_uvrms = $noise_uv"
+    end
+  else
+    echo "servo operating point differs from the clocked state"
+  end
+else
+  echo "output common mode did not converge"
+end
+print vod vid > vectors.txt
+.endc
+.end
