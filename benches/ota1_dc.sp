@@ -92,6 +92,8 @@ let scan_now = v(scanv)
 set cmc_op = $&cmc_now
 set tclk = $&tclk_now
 set scan = $&scan_now
+* input-referred noise at the precision bias: an early estimate from .noise, since ngspice
+* has no periodic noise analysis and the clocked circuit is silent in transient
 if $scan < 0.5
   noise v(outp,outn) vprobe dec 20 0.1 18.75
   setplot noise2
@@ -109,6 +111,7 @@ alter vrstoff dc=0
 let tstop = 52*$tclk
 let tstep = $tclk/16
 let tmax = $tclk/20
+save outp outn sump sumn cmc
 tran $&tstep $&tstop 0 $&tmax
 linearize v(outp) v(outn) v(sump) v(sumn) v(cmc)
 
@@ -129,70 +132,38 @@ let cmc_diff_mv = (v(cmc)[i] - $cmc_op)*1000
 echo "vocm_start_mv = $&vocm_start_mv"
 echo "cmc_diff_mv = $&cmc_diff_mv"
 
-* least incremental gain over two-clock windows inside each ramp
+* least incremental gain over two-clock windows (50 mV of output) inside each ramp
 let gmin = 1e9
-let k = 25
-while k < 38
-  let g = (vod[k+2]-vod[k])/(vid[k+2]-vid[k])
+foreach k 17 18 19 20 21 25 26 27 28 29 30 31 32 33 34 35 36 37 41 42 43 44 45 46 47 48 49
+  let g = (vod[$k+2]-vod[$k])/(vid[$k+2]-vid[$k])
   if g < gmin
     let gmin = g
   end
-  let k = k + 1
-end
-let k = 41
-while k < 50
-  let g = (vod[k+2]-vod[k])/(vid[k+2]-vid[k])
-  if g < gmin
-    let gmin = g
-  end
-  let k = k + 1
-end
-let k = 17
-while k < 22
-  let g = (vod[k+2]-vod[k])/(vid[k+2]-vid[k])
-  if g < gmin
-    let gmin = g
-  end
-  let k = k + 1
 end
 
-* offset: summing-node difference where the output crosses zero, both directions
+* offset: summing-node difference where the output crosses zero, averaged over both
+* ramp directions to cancel the ramp's own input term
+let crossings = 0
+let offset_sum = 0
 let k = 24
-let up = 0
-while k < 40
-  if vod[k] <= 0
-    if vod[k+1] > 0
-      let up = vid[k] - vod[k]*(vid[k+1]-vid[k])/(vod[k+1]-vod[k])
-    end
-  end
-  let k = k + 1
-end
-let k = 40
-let down = 0
 while k < 51
-  if vod[k] >= 0
-    if vod[k+1] < 0
-      let down = vid[k] - vod[k]*(vid[k+1]-vid[k])/(vod[k+1]-vod[k])
-    end
+  if vod[k]*vod[k+1] < 0
+    let offset_sum = offset_sum + vid[k] - vod[k]*(vid[k+1]-vid[k])/(vod[k+1]-vod[k])
+    let crossings = crossings + 1
   end
   let k = k + 1
 end
 
-if abs(vocm_start_mv) < 20
-  if abs(cmc_diff_mv) < 3
-    let gain_db = 20*log10(gmin)
-    let offset_mv = (up + down)/2*1000
-    echo "gain_db = $&gain_db"
-    echo "offset_mv = $&offset_mv"
-    if $scan < 0.5
-      echo "noise_uvrms = $noise_uv"
-    end
-  else
-    echo "servo operating point differs from the clocked state"
+if abs(vocm_start_mv) < 20 & abs(cmc_diff_mv) < 3 & crossings = 2 & gmin > 0
+  let gain_db = 20*log10(gmin)
+  let offset_mv = offset_sum/2*1000
+  echo "gain_db = $&gain_db"
+  echo "offset_mv = $&offset_mv"
+  if $scan < 0.5
+    echo "noise_uvrms = $noise_uv"
   end
 else
-  echo "output common mode did not converge"
+  echo "no figures: the clocked state is not converged or the ramp is incomplete"
 end
-print vod vid > vectors.txt
 .endc
 .end

@@ -59,7 +59,8 @@ Srop outp vcm rst 0 reset
 Sron outn vcm rst 0 reset
 .model reset sw vt={vdd/2} vh=0 ron=1k roff=1e16
 
-* bench servo for .op and .ac: it holds the sense-cap charge that the clocked CMFB converges to
+* bench servo for .op and .ac: it holds the sense-cap charge that the clocked CMFB
+* converges to, and opens for AC through the inductors
 Bservop servop 0 v=v(outn)-0.3
 Bservon servon 0 v=v(outp)-0.3
 Bservoc servoc 0 v=(v(outp)+v(outn))/2-0.6+v(vbn)
@@ -82,7 +83,8 @@ let tclk_now = v(tclk)
 set cmc_op = $&cmc_now
 set tclk = $&tclk_now
 
-* differential loop: voltage, then current injection
+* differential loop: voltage, then current injection, combined by the double-injection
+* formula T = (Tv Ti - 1)/(Tv + Ti + 2), which stays exact with the gate loading the break
 ac dec 20 10 1g
 alter vzp acmag=0
 alter vzn acmag=0
@@ -94,8 +96,16 @@ let ti = -vzp#branch/(vzp#branch + 1)
 let tloop = (tv*ti - 1)/(tv + ti + 2)
 let tmag = mag(tloop)
 let tph = 180/pi*cph(tloop)
-meas ac fu when tmag=1 fall=1
-meas ac phu find tph at=fu
+let k = 0
+let found = 0
+while k < length(tmag) - 1
+  if found = 0 & tmag[k] >= 1 & tmag[k+1] < 1
+    let share = (tmag[k] - 1)/(tmag[k] - tmag[k+1])
+    let phu = tph[k] + share*(tph[k+1] - tph[k])
+    let found = 1
+  end
+  let k = k + 1
+end
 let pm = 180 + phu
 set pm_diff = $&pm
 
@@ -112,8 +122,16 @@ let ti = -vzc#branch/(vzc#branch + 1)
 let tloop = (tv*ti - 1)/(tv + ti + 2)
 let tmag = mag(tloop)
 let tph = 180/pi*cph(tloop)
-meas ac fuc when tmag=1 fall=1
-meas ac phuc find tph at=fuc
+let k = 0
+let found = 0
+while k < length(tmag) - 1
+  if found = 0 & tmag[k] >= 1 & tmag[k+1] < 1
+    let share = (tmag[k] - 1)/(tmag[k] - tmag[k+1])
+    let phuc = tph[k] + share*(tph[k+1] - tph[k])
+    let found = 1
+  end
+  let k = k + 1
+end
 let pmc = 180 + phuc
 set pm_cm = $&pmc
 
@@ -125,6 +143,7 @@ alter vrstoff dc=0
 let tstop = 16*$tclk
 let tstep = $tclk/16
 let tmax = $tclk/20
+save outp outn cmc
 tran $&tstep $&tstop 0 $&tmax
 linearize v(outp) v(outn) v(cmc)
 let i = 16*15 + 7
@@ -133,15 +152,11 @@ let cmc_diff_mv = (v(cmc)[i] - $cmc_op)*1000
 echo "vocm_start_mv = $&vocm_start_mv"
 echo "cmc_diff_mv = $&cmc_diff_mv"
 
-if abs(vocm_start_mv) < 20
-  if abs(cmc_diff_mv) < 3
-    echo "pm_deg = $pm_diff"
-    echo "cm_pm_deg = $pm_cm"
-  else
-    echo "servo operating point differs from the clocked state"
-  end
+if abs(vocm_start_mv) < 20 & abs(cmc_diff_mv) < 3
+  echo "pm_deg = $pm_diff"
+  echo "cm_pm_deg = $pm_cm"
 else
-  echo "output common mode did not converge"
+  echo "no figures: the servo operating point is not the converged clocked state"
 end
 .endc
 .end

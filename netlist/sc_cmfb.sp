@@ -2,6 +2,7 @@
 .subckt sc_cmfb OUTP OUTN CMC VCM VBN PHR PHRB PHS PHSB VDD VSS
 
 * sense
+* one Cu each; Cr = Cs leaves half the error each clock
 XCSP CMC OUTP cap_cmim w=7u l=7u
 XCSN CMC OUTN cap_cmim w=7u l=7u
 
@@ -9,7 +10,8 @@ XCSN CMC OUTN cap_cmim w=7u l=7u
 XCRP topp botp cap_cmim w=7u l=7u
 XCRN topn botn cap_cmim w=7u l=7u
 
-* refresh charge while PHR is high
+* refresh from VCM and VBN while PHR is high
+* every switch is minimum size: charge injection sets the output common-mode error
 XRPN botp PHR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XRPP botp PHRB VCM VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XRNN botn PHR VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
