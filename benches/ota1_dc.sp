@@ -17,7 +17,7 @@ Rscan scan_src scan 100
 Vscanb scanb_src 0 {(1-scan)*vdd}
 Rscanb scanb_src scanb 100
 
-* clocks: refresh on PH1, share on PH2
+* clocks, refresh on PH1 and share on PH2
 Vphr phr_src 0 pulse({vdd} 0 {tclk/2-tclk/32} 2n 2n {tclk/2+tclk/32-2n} {tclk})
 Vphrb phrb_src 0 pulse(0 {vdd} {tclk/2-tclk/32} 2n 2n {tclk/2+tclk/32-2n} {tclk})
 Vphs phs_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-tclk/32-2n} {tclk})
@@ -33,7 +33,7 @@ Xota inp inn outp outn cmc vbp vbpc vbnc vbn vdd 0 ota1
 Xcmfb outp outn cmc vcm vbn phr phrb phs phsb vdd 0 sc_cmfb
 Vprobe sump inp 0 ac 1
 
-* integrator network in phase 1: Cf1, the DAC array, integrator 2 sampling caps
+* integrator network in phase 1
 XCFP sump outn cap_cmim w=52.73u l=52.73u
 XCFN sumn outp cap_cmim w=52.73u l=52.73u
 XCAP sump 0 cap_cmim w=7u l=49.3u
@@ -46,7 +46,7 @@ XWOP outp 0 cparasitic c=50f
 XWON outn 0 cparasitic c=50f
 Vlink sumn inn 0
 
-* reset for the first 8 clocks; held off while the servo sets .op for .noise
+* reset for the first 8 clocks, held off while the servo sets .op for .noise
 Vrst rst_pwl 0 pwl(0 {vdd} {8*tclk} {vdd} {8*tclk+2n} 0)
 Vrstoff rst rst_pwl 0
 Srsp sump vcmi rst 0 reset
@@ -55,15 +55,15 @@ Srop outp vcm rst 0 reset
 Sron outn vcm rst 0 reset
 .model reset sw vt={vdd/2} vh=0 ron=1k roff=1e16
 
-* ramp of the differential output: 0, -0.2 V, +0.2 V, -0.1 V
+* ramp of the differential output through 0, -0.2, +0.2 and -0.1 V
 Iramp 0 sump pwl(0 0 {16*tclk} 0 {16*tclk+1n} {-iramp} {24*tclk} {-iramp} {24*tclk+1n} {iramp}
 + {40*tclk} {iramp} {40*tclk+1n} {-iramp} {52*tclk} {-iramp} {52*tclk+1n} 0)
 Iramn sumn 0 pwl(0 0 {16*tclk} 0 {16*tclk+1n} {-iramp} {24*tclk} {-iramp} {24*tclk+1n} {iramp}
 + {40*tclk} {iramp} {40*tclk+1n} {-iramp} {52*tclk} {-iramp} {52*tclk+1n} 0)
 
-* bench servo for .op and .noise: it holds the sense-cap charge that the clocked CMFB
-* converges to, and grounds the summing nodes for AC so that .noise reads the OTA's own
-* input voltage noise rather than gate-current noise integrated on Cf
+* Bench servo for .op and .noise. It holds the sense-cap charge that the clocked CMFB
+* converges to, and it grounds the summing nodes for AC so that .noise reads the OTA's own
+* input voltage noise rather than the pair's gate-current noise integrated on Cf.
 Bservop servop 0 v=v(outn)-0.3
 Bservon servon 0 v=v(outp)-0.3
 Bservoc servoc 0 v=(v(outp)+v(outn))/2-0.6+v(vbn)
@@ -102,6 +102,9 @@ if $scan < 0.5
 end
 
 * clocked transient with the servo open
+* Resistors switched by alter open the servo, since ngspice treats an S switch as open
+* in .ac and .noise. Left closed, the inductors would keep feeding the gate leakage that
+* they carried at .op.
 alter rservop = 1e16
 alter rservon = 1e16
 alter rservoc = 1e16

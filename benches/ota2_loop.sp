@@ -15,7 +15,7 @@ Rscan scan_src scan 100
 Vscanb scanb_src 0 {(1-scan)*vdd}
 Rscanb scanb_src scanb 100
 
-* clocks: refresh on PH1, share on PH2
+* clocks, refresh on PH1 and share on PH2
 Vphr phr_src 0 pulse({vdd} 0 {tclk/2-tclk/32} 2n 2n {tclk/2+tclk/32-2n} {tclk})
 Vphrb phrb_src 0 pulse(0 {vdd} {tclk/2-tclk/32} 2n 2n {tclk/2+tclk/32-2n} {tclk})
 Vphs phs_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-tclk/32-2n} {tclk})
@@ -30,7 +30,7 @@ Xbias ibias scan scanb vbp vbpc vbnc vbn vdd 0 bias
 Xota inp inn outp outn cmc vbp vbpc vbnc vbn vdd 0 ota2
 Xcmfb outp outn cmcf vcm vbn phr phrb phs phsb vdd 0 sc_cmfb
 
-* loop breaks: series voltage and shunt current injection at both gates and at CMC
+* loop breaks at both gates and at CMC
 Vzp sump inp dc 0 ac 1
 Vzn sumn inn dc 0 ac 1 180
 Izp 0 inp dc 0 ac 0
@@ -38,7 +38,7 @@ Izn 0 inn dc 0 ac 0 180
 Vzc cmcf cmc dc 0 ac 0
 Izc 0 cmc dc 0 ac 0
 
-* integrator network in phase 1: Cf2, the 4 Cu and 2 Cu sampling caps from V1, the adder
+* integrator network in phase 1
 XCFP sump outn cap_cmim w=7u l=7u
 XCFN sumn outp cap_cmim w=7u l=7u
 XCAP sump 0 cap_cmim w=7u l=42.3u
@@ -50,7 +50,7 @@ XWSN sumn 0 cparasitic c=50f
 XWOP outp 0 cparasitic c=50f
 XWON outn 0 cparasitic c=50f
 
-* reset for the first 8 clocks; held off while the servo sets .op for .ac
+* reset for the first 8 clocks, held off while the servo sets .op for .ac
 Vrst rst_pwl 0 pwl(0 {vdd} {8*tclk} {vdd} {8*tclk+2n} 0)
 Vrstoff rst rst_pwl 0
 Srsp sump vcmi rst 0 reset
@@ -59,8 +59,8 @@ Srop outp vcm rst 0 reset
 Sron outn vcm rst 0 reset
 .model reset sw vt={vdd/2} vh=0 ron=1k roff=1e16
 
-* bench servo for .op and .ac: it holds the sense-cap charge that the clocked CMFB
-* converges to, and opens for AC through the inductors
+* Bench servo for .op and .ac. It holds the sense-cap charge that the clocked CMFB
+* converges to, and the inductors open it for AC.
 Bservop servop 0 v=v(outn)-0.3
 Bservon servon 0 v=v(outp)-0.3
 Bservoc servoc 0 v=(v(outp)+v(outn))/2-0.6+v(vbn)
@@ -139,6 +139,9 @@ let pmc = 180 + phuc
 set pm_cm = $&pmc
 
 * clocked transient with the servo open, to check the starting point
+* Resistors switched by alter open the servo, since ngspice treats an S switch as open
+* in .ac and .noise. Left closed, the inductors would keep feeding the gate leakage that
+* they carried at .op.
 alter rservop = 1e16
 alter rservon = 1e16
 alter rservoc = 1e16
