@@ -36,42 +36,18 @@ Vsel seld 0 pulse(0 {vdd} {tstart + tclk / 2} {edge} {edge} {tclk - edge} {2 * t
 Rsel seld SEL 100
 
 .control
-save v(V1P) v(V1N)
-let step = 8
-let tend = tstart + step * tclk + tclk * (1 / 2 - 1 / 32) - 3n
-let tbegin = tstart + step * tclk - 3n
-let tend2 = tend + tclk
-let tbegin2 = tbegin + tclk
+save v(vdd) v(PH1) v(V1P) v(V1N)
 let tmax = tclk / 50
-tran 1n $&tend2 0 $&tmax
-meas tran va1 find v(V1P,V1N) at=$&tbegin
-meas tran va2 find v(V1P,V1N) at=$&tend
-meas tran va3 find v(V1P,V1N) at=$&tbegin2
-meas tran va4 find v(V1P,V1N) at=$&tend2
+let tstop = tstart + 10 * tclk
+tran 1n $&tstop 0 $&tmax
+wrdata settle_fast.txt v(vdd) v(PH1) v(V1P) v(V1N)
 
 * the same sequence with every phase eight times longer gives the settled steps
 alterparam stretch = 8
 reset
-let tend = tstart + step * tclk * 8 + tclk * 8 * (1 / 2 - 1 / 32) - 3n
-let tbegin = tstart + step * tclk * 8 - 3n
-let tend2 = tend + tclk * 8
-let tbegin2 = tbegin + tclk * 8
-let tmax = tclk * 8 / 50
-tran 1n $&tend2 0 $&tmax
-meas tran vb1 find v(V1P,V1N) at=$&tbegin
-meas tran vb2 find v(V1P,V1N) at=$&tend
-meas tran vb3 find v(V1P,V1N) at=$&tbegin2
-meas tran vb4 find v(V1P,V1N) at=$&tend2
-
-let stepa = va2 - va1
-let stepb = vb2 - vb1
-let stepa2 = va4 - va3
-let stepb2 = vb4 - vb3
-let error1 = abs(stepa - stepb) / abs(stepb) * 100
-let error2 = abs(stepa2 - stepb2) / abs(stepb2) * 100
-let error_pct = (error1 + error2 + abs(error1 - error2)) / 2
-let step_mv = stepb * 1000
-print step_mv
-print error_pct
+let tmax = tmax * 8
+let tstop = tstart + 80 * tclk
+tran 1n $&tstop 0 $&tmax
+wrdata settle_slow.txt v(vdd) v(PH1) v(V1P) v(V1N)
 .endc
 .end
