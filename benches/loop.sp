@@ -1,6 +1,9 @@
 * junrot loop: the whole modulator for 160 clocks after reset
 * vdd, scan and vdiff come from the header; junrot.loop adds the cells and levels
 
+* a looser relative tolerance than the other benches, to keep one run of 160 clocks affordable
+.options reltol=1e-3
+
 .param tclk = {scan > 0.5 ? 3.25521u : 52.0833u}
 .param tramp = 2u
 .param tstart = {tramp}
