@@ -1,8 +1,10 @@
 * junrot loop: the whole modulator for 160 clocks after reset
 * vdd, scan and vdiff come from the header; junrot.loop adds the cells and levels
 
-* a looser relative tolerance than the other benches, to keep one run of 160 clocks affordable
-.options reltol=1e-3
+* looser than the other benches, to keep a run of 160 clocks affordable: reltol 5e-4 and the
+* trapezoidal rule, which also passes the PH2 edge where gear at this reltol stopped with
+* 'timestep too small'
+.options reltol=5e-4 method=trap
 
 .param tclk = {scan > 0.5 ? 3.25521u : 52.0833u}
 .param tramp = 2u
@@ -33,6 +35,9 @@ CT6 T6 0 5f
 save v(vdd) v(PH1) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 save i(Vdd) v(VREFP) i(Vrefp) v(VREFN) i(Vrefn) v(VCM) i(Vcm) v(VCMI) i(Vcmi) v(vddib) i(Vddib)
+* ngspice drops trtol to 1 for the whole circuit once an XSPICE element is present, which
+* doubles the time points; the default of 7 is restored
+set xtrtol=7
 tran 1n $&tstop 0 $&tmax
 wrdata codes.txt v(vdd) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 wrdata states.txt v(vdd) v(PH1) v(RSTN) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)

@@ -31,6 +31,9 @@ CT6 T6 0 5f
 
 .control
 save v(vdd) v(PH1) v(PH2) v(VCM) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+* ngspice drops trtol to 1 for the whole circuit once an XSPICE element is present, which
+* doubles the time points; the default of 7 is restored
+set xtrtol=7
 tran 1n $&tstop 0 $&tmax
 wrdata commonmode.txt v(vdd) v(PH1) v(PH2) v(VCM) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .endc

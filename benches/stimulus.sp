@@ -3,8 +3,9 @@
 
 .param edge = 2n
 
-* supply, references and bias current ramp together
-Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+* supply, references and bias current ramp together; the supply ramp has corners every eighth
+* because ngspice takes too long steps through it otherwise and stops with 'timestep too small'
+Vdd vdd 0 pwl(0 0 {tramp * 1 / 8} {vdd * 1 / 8} {tramp * 2 / 8} {vdd * 2 / 8} {tramp * 3 / 8} {vdd * 3 / 8} {tramp * 4 / 8} {vdd * 4 / 8} {tramp * 5 / 8} {vdd * 5 / 8} {tramp * 6 / 8} {vdd * 6 / 8} {tramp * 7 / 8} {vdd * 7 / 8} {tramp * 8 / 8} {vdd * 8 / 8})
 Vrefp refp 0 pwl(0 0 {tramp} 0.9)
 Vrefn refn 0 pwl(0 0 {tramp} 0.3)
 Vcm cm 0 pwl(0 0 {tramp} 0.6)

@@ -30,3 +30,36 @@ The project needs `signoff`, the sign-off command installed on the design machin
 ngspice 45, Icarus Verilog and the IHP SG13G2 kit in `$PDK_ROOT`. The last line of `signoff run` gives the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
+
+## Ports
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) | the only supply |
+| INP, INN | analog in | 0.6 V +- 0.3 V each | input, +-0.6 V differential full scale |
+| VREFP, VREFN | reference | 0.9 V, 0.3 V | DAC bottom plates and ladder ends |
+| VCM | reference | 0.6 V | output common mode of both integrators, adder reset |
+| VCMI | reference | 0.3 V | top-plate level and input common mode of both OTAs |
+| IBIAS | current in | 250 nA | sunk into the bias block from a source tied to VDD |
+| PH1, PH1D, PH2, PH2D, PH3, PH4, LATCH | clock in | 0 / VDD | non-overlapping phases from the host |
+| SCAN | logic in | 0 / VDD | 0 precision, 1 scan (integrator bias four times higher) |
+| RSTN | logic in | 0 / VDD | low clears the DWA pointer and selection and ties both integrators to their rest levels |
+| T[6:0] | logic out | 0 / VDD | comparator decisions, a thermometer code held from one decision to the next |
+
+With T the clock period (52.08 us in precision, 3.255 us in scan), the phases are high over the
+following parts of each clock. PH3 and PH4 are PH1 of even and odd clocks.
+
+| Phase | High from | High until |
+|---|---|---|
+| PH1, PH3/PH4 | 0 | T/2 - T/32 |
+| PH1D | 0 | T/2 - T/64 |
+| LATCH | T/2 - T/32 + T/256 | T - T/16 |
+| PH2 | T/2 | T - T/32 |
+| PH2D | T/2 | T - T/64 |
+
+RSTN must be held low for two full clocks once the supply, references and IBIAS are up, and is released
+in the third clock between the rise of LATCH and the rise of PH2 (the benches release it at
+2.5 T - T/64). The first decision after the release is then taken with both integrators at rest, so the
+first DAC step matches the input to within one level. The integrators' output common modes are
+within 10 mV of VCM within the startup row's 16 clocks of the end of the supply ramp, counting the
+reset clocks.
