@@ -51,11 +51,12 @@ let half = vdd/2
 set half = $&half
 
 * coarse staircase, 2 mV steps over +-40 mV; the trip point lies within the step
-* before OUT first rises
+* before OUT first rises. The first decision after the operating point is skipped,
+* since it can come out either way.
 save v(out0) v(out6)
 tran 0.25n 4.1u
-meas tran tflip0 when v(out0)=$half rise=1
-meas tran tflip6 when v(out6)=$half rise=1
+meas tran tflip0 when v(out0)=$half rise=1 td=110n
+meas tran tflip6 when v(out6)=$half rise=1 td=110n
 let from0 = -40m + 2m*floor(tflip0/tclk) - 2.25m
 let from6 = -40m + 2m*floor(tflip6/tclk) - 2.25m
 set from0 = $&from0
@@ -65,12 +66,12 @@ set from6 = $&from6
 alter vstart dc = $from0
 alter vstep dc = 0.25m
 tran 0.25n 1.2u
-meas tran tfine0 when v(out0)=$half rise=1
+meas tran tfine0 when v(out0)=$half rise=1 td=110n
 let offset0 = $from0 + 0.25m*floor(tfine0/tclk)
 set offset0 = $&offset0
 alter vstart dc = $from6
 tran 0.25n 1.2u
-meas tran tfine6 when v(out6)=$half rise=1
+meas tran tfine6 when v(out6)=$half rise=1 td=110n
 let offset6 = $from6 + 0.25m*floor(tfine6/tclk)
 let offset_mv = $offset0*1000
 let offset_top_mv = offset6*1000

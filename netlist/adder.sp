@@ -13,6 +13,7 @@ XCvn2 YN vbottomn cap_cmim w=7u l=7u
 * this way, Y keeps all of 3 Cu through the comparator decision, which starts after PH1
 * has fallen. With the plates left floating, Y was down to about 35 fF and the kickback
 * of the seven comparators pulled its common mode down by 300 mV.
+* The latch gives both polarities, so PH1B is left unconnected.
 Xsum sum PH2 sumb VDD VSS sg13g2_nor2_1
 Xsumb sumb PH1 sum VDD VSS sg13g2_nor2_1
 
