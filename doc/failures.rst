@@ -2,4 +2,98 @@ Design failures
 ===============
 
 Each entry is a failure met while bringing the circuit up, with its cause and the fix that the design
-now carries.
+now carries. Figures come from schematic simulations at the corner named.
+
+OTA1 and its bias
+-----------------
+
+Low DC gain in the first cut (44 to 58 dB)
+   The kit's NMOS has a poor output resistance, an Early voltage of only 1 to 2 V even at 16 um of
+   length, so the NMOS side of the folded cascode set the gain. The output branches now carry half
+   the pair current, the NMOS cascodes are 20/5 um and the pair is 1.5 um long, which gives 59 to
+   65 dB over the corners and crossings.
+
+Output common mode 17 mV off at fast_hot
+   The sinks were split between a fixed bias and the CMFB, and the cascoded replica that made the
+   fixed bias needed a sink gate voltage above the folding node, which fast_hot does not give. The
+   sinks now run entirely from the CMFB control node, so a current error costs only ID/gm on that
+   node instead of a shift of the output common mode.
+
+Gate leakage onto the CMFB control node
+   A long sink in strong inversion leaks about 30 pA through its 2.24 nm oxide and would move the
+   output common mode by more than 20 mV in precision. The sinks stay in weak inversion, about 4 pA a
+   side.
+
+Scan bias sixteen times precision
+   The switched legs were placed after a bias line that had already been raised fourfold. Only the
+   NMOS legs fed from IBIAS are switched now, and everything downstream follows.
+
+Bias currents 19 % high
+   The NMOS legs copied IBIAS at a different drain voltage. The input stack is cascoded.
+
+Output common mode 13 mV high
+   Charge injection from 0.5 um CMFB switches. Minimum-size switches bring it to 2 to 6 mV.
+
+Switches, comparator and adder
+------------------------------
+
+Adder gain 0.43
+   An internal node spelled like the port UP was the same net as UP, since SPICE names ignore case,
+   so the U capacitor was tied to the input. The internal nodes were renamed.
+
+Comparator hysteresis of 11 mV
+   A NAND latch on the StrongARM's own nodes kicked back into them. Inverters now separate the
+   StrongARM from a NOR latch.
+
+Comparator offset sigma 10.4 mV
+   Input pairs of 1 um2 were too small for the 10 mV budget. They are 2.1 um2 now, 6.7 mV sigma.
+
+Bootstrap droop of 368 mV at fast_hot
+   The gate pull-down leaked about 4 nA; in this kit a long-channel low-voltage NMOS leaks more than a
+   minimum-length one. Stacked minimum-length pull-downs, long PMOS devices, a smaller switch (less gate
+   tunnelling) and a 25 um by 25 um boost capacitor bring the droop to 13 mV.
+
+DAC break-before-make margin of 0 ns at slow_cold
+   The feedback of the non-overlapping driver entered its NOR3 at the fast input. It enters at the
+   slowest input now, for 0.19 ns of margin.
+
+Flash thresholds compressed by kickback (open)
+   When LATCH rises, each comparator's tail falls by about 0.6 V and its input pairs pull about 7 fC
+   from their gates. The adder output and the ladder taps move by different amounts, so the outer
+   thresholds come out at about half their design value (errors of up to 67 mV at tt). Capacitors on
+   the taps help at one corner and hurt at the other, and isolating the pairs raised the offset past
+   30 mV. A comparator whose input charge does not change at evaluation, or a preamplifier, is the
+   next step. The loop is less sensitive to it than the flash alone, as quantizer errors are shaped
+   by the loop.
+
+Simulation
+----------
+
+d_cosim bit order
+   d_cosim maps the first node of a vector to the most significant bit of the Verilog port. The
+   wrapper first listed the nodes least significant bit first, so RSTN was read from T0 and no unit
+   was ever selected. The node lists were reversed.
+
+A missing compiled DWA gives no error
+   ngspice does not fail when d_cosim cannot find its compiled RTL, and the outputs stay at 0. The DWA
+   block bench prints no figure when no unit is ever selected, and the loop would show a mean code
+   stuck at the lowest level.
+
+Loop run far over its CPU budget
+   The first loop deck took about 24 s of CPU a clock, so 160 clocks would take over an hour. Two
+   causes were found. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE
+   element is present, which alone doubled the time points; `set xtrtol=4` in the loop deck restores
+   most of the default. And every phase edge costs about fifty time points through the kit cells and
+   switches, at about 4 ms an iteration for 650 PSP devices. The loop deck runs at reltol 1e-3 instead
+   of 1e-4.
+
+'Timestep too small' at a PH2 edge
+   With gear at reltol 1e-3, the loop stopped at the start of a PH2 edge with the cause unrecorded.
+   It needs the DWA's clock bridge to happen (without that bridge, or at reltol 1e-4, the run goes
+   through), and its exact cause inside ngspice's event handling was not found. xtrtol 4 instead of 7
+   and decoupling capacitors on the references let it pass. The trapezoidal rule also passed that
+   edge but stopped later with trouble on the VREFP node.
+
+'Timestep too small' during the supply ramp
+   In precision the maximum time step is T/50, about 1 us, and the 2 us supply ramp was taken in two
+   steps. The bench ramp now has a corner every eighth of its length.

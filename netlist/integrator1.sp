@@ -38,4 +38,11 @@ XMropn OUTP RST VCM VSS sg13_lv_nmos w=0.5u l=0.13u
 XMropp OUTP RSTB VCM VDD sg13_lv_pmos w=1u l=0.13u
 XMronn OUTN RST VCM VSS sg13_lv_nmos w=0.5u l=0.13u
 XMronp OUTN RSTB VCM VDD sg13_lv_pmos w=1u l=0.13u
+
+* reference decoupling: the DAC and the top-plate switches draw their charge in a few ns, faster
+* than the 100 Ohm of the reference sources allows; about 2 pF each
+XCdrefp VREFP VSS cap_cmim w=36u l=36u
+XCdrefn VREFN VSS cap_cmim w=36u l=36u
+XCdcm VCM VSS cap_cmim w=36u l=36u
+XCdcmi VCMI VSS cap_cmim w=36u l=36u
 .ends integrator1

@@ -26,13 +26,6 @@ Xcmp4 YP YN TAP4 TAP2 LAT T4 VDD VSS comparator
 Xcmp5 YP YN TAP5 TAP1 LAT T5 VDD VSS comparator
 Xcmp6 YP YN TAP6 TAP0 LAT T6 VDD VSS comparator
 
-* reference decoupling: the DAC and the top-plate switches draw their charge from these in a few ns,
-* faster than the 100 Ohm of the reference sources allows; about 2 pF each
-XCdrefp VREFP VSS cap_cmim w=36u l=36u
-XCdrefn VREFN VSS cap_cmim w=36u l=36u
-XCdcm VCM VSS cap_cmim w=36u l=36u
-XCdcmi VCMI VSS cap_cmim w=36u l=36u
-
 * DWA pointer, registered on the rising edge of phase 2
 Xdwa P2 RSTB T0 T1 T2 T3 T4 T5 T6 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 VDD VSS dwa
 .ends junrot
