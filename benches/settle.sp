@@ -2,11 +2,12 @@
 .param scan = 1
 .param vdiff = 0
 .param stretch = 1
-.param tclk = {3.25521u * stretch}
+.param tfast = 3.25521u
+.param tclk = {tfast * stretch}
 .param tramp = 2u
 .param tstart = {tramp}
 .param trelease = {tstart + 2.5 * tclk - tclk / 64}
-.csparam tclk = {tclk}
+.csparam tfast = {tfast}
 .csparam tstart = {tstart}
 
 .include ../netlist/integrator1_core.sp
@@ -37,16 +38,16 @@ Rsel seld SEL 100
 
 .control
 save v(vdd) v(PH1) v(V1P) v(V1N)
-let tmax = tclk / 50
-let tstop = tstart + 10 * tclk
+let tmax = tfast / 50
+let tstop = tstart + 10 * tfast
 tran 1n $&tstop 0 $&tmax
 wrdata settle_fast.txt v(vdd) v(PH1) v(V1P) v(V1N)
 
 * the same sequence with every phase eight times longer gives the settled steps
 alterparam stretch = 8
 reset
-let tmax = tmax * 8
-let tstop = tstart + 80 * tclk
+let tmax = tfast * 8 / 50
+let tstop = tstart + 80 * tfast
 tran 1n $&tstop 0 $&tmax
 wrdata settle_slow.txt v(vdd) v(PH1) v(V1P) v(V1N)
 .endc
