@@ -4,7 +4,7 @@ DWA pointer through d_cosim at scan timing
 .param per=3.255u
 
 .include ../netlist/dwa.sp
-.model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa.vvp"]
+.model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa.vvp"] delay=10n
 
 * supply
 Vdd vdd 0 {vdd}

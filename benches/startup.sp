@@ -13,7 +13,7 @@
 .include ../netlist/integrator2.sp
 .include ../netlist/dwa.sp
 .include ../netlist/junrot.sp
-.model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa.vvp"]
+.model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa.vvp"] delay=10n
 .include stimulus.sp
 
 Xdut INP INN VREFP VREFN VCM VCMI IBIAS PH1 PH1D PH2 PH2D PH3 PH4 LATCH SCAN RSTN

@@ -21,7 +21,7 @@ LEVELS = ["integrator1_core", "integrator1", "integrator2", "dwa", "junrot"]
 def deck(header, netlist, bench, root=ROOT):
     lines = ["* junrot loop run", f".include {header}", f".include {netlist}"]
     lines += [f".include {root / 'netlist' / (level + '.sp')}" for level in LEVELS]
-    lines.append(f'.model dwa_rtl d_cosim simulation="ivlng" sim_args=["{root / "build" / "dwa.vvp"}"]')
+    lines.append(f'.model dwa_rtl d_cosim simulation="ivlng" sim_args=["{root / "build" / "dwa.vvp"}"] delay=10n')
     bench = Path(bench)
     for line in bench.read_text().splitlines()[1:]:
         fields = line.split()

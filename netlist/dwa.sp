@@ -5,7 +5,7 @@
 * sel[6:0] = {S6..S0}. The bridges take their levels from the deck's .param
 * vdd, and the deck supplies the model dwa_rtl because the path of the
 * compiled RTL depends on where the run happens, for example
-* .model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa.vvp"]
+* .model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa.vvp"] delay=10n
 
 .subckt dwa CLK RSTN T0 T1 T2 T3 T4 T5 T6 S0 S1 S2 S3 S4 S5 S6 VDD VSS
 
@@ -20,10 +20,12 @@ Xt4     t4_b    T4   VDD VSS sg13g2_buf_1
 Xt5     t5_b    T5   VDD VSS sg13g2_buf_1
 Xt6     t6_b    T6   VDD VSS sg13g2_buf_1
 
-* analog to digital at VDD/2
+* analog to digital at VDD/2; 10 ns of delay, here and in the deck's d_cosim card, moves the
+* register's events out of the busy first nanoseconds after the PH2 edge, where ngspice otherwise
+* backs up past a co-simulation step and stops with 'timestep too small'
 Ain [rstn_b clk_b t6_b t5_b t4_b t3_b t2_b t1_b t0_b]
 +   [rstn_d clk_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] dwa_in
-.model dwa_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+.model dwa_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10n fall_delay=10n
 
 * register
 Artl [rstn_d clk_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]

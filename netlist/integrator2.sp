@@ -88,4 +88,18 @@ XWsump SUMP VSS cparasitic c=20f
 XWsumn SUMN VSS cparasitic c=20f
 XWoutp OUTP VSS cparasitic c=30f
 XWoutn OUTN VSS cparasitic c=30f
+
+* plate parasitics of the sampling capacitors, which float while they hold
+XWandp ANDP VSS cparasitic c=10f
+XWbndp BNDP VSS cparasitic c=5f
+XWaa3p AA3P VSS cparasitic c=5f
+XWba3p BA3P VSS cparasitic c=5f
+XWaa4p AA4P VSS cparasitic c=5f
+XWba4p BA4P VSS cparasitic c=5f
+XWandn ANDN VSS cparasitic c=10f
+XWbndn BNDN VSS cparasitic c=5f
+XWaa3n AA3N VSS cparasitic c=5f
+XWba3n BA3N VSS cparasitic c=5f
+XWaa4n AA4N VSS cparasitic c=5f
+XWba4n BA4N VSS cparasitic c=5f
 .ends integrator2
