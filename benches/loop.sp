@@ -1,8 +1,9 @@
 * junrot loop: the whole modulator for 160 clocks after reset
 * vdd, scan and vdiff come from the header; junrot.loop adds the cells and levels
 
-* a looser reltol than the other benches, to keep a run of 160 clocks affordable
-.options reltol=1e-3
+* looser tolerances than the other benches, to keep a run of 160 clocks affordable and to pass
+* the phase edges where tighter ones stopped with 'timestep too small'
+.options reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e11
 
 .param tclk = {scan > 0.5 ? 3.25521u : 52.0833u}
 .param tramp = 2u
@@ -12,7 +13,8 @@
 .csparam tclk = {tclk}
 .csparam trelease = {trelease}
 .csparam tstop = {tstop}
-.csparam tmax = {tclk / 50}
+* at most 100 ns a step at precision speed, where 1 us steps stopped more often
+.csparam tmax = {min(tclk / 50, 100n)}
 
 .include stimulus.sp
 

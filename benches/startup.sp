@@ -1,12 +1,17 @@
 * junrot startup: supply ramp, RSTN released in the third clock, output common modes of both integrators
 .param scan = 0
+
+* the tolerances of the loop bench, which pass the phase edges more often than tighter ones
+.options reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e11
+
 .param vdiff = 0
 .param tclk = {scan > 0.5 ? 3.25521u : 52.0833u}
 .param tramp = 2u
 .param tstart = {tramp}
 .param trelease = {tstart + 2.5 * tclk - tclk / 64}
 .csparam tstop = {tstart + 24 * tclk}
-.csparam tmax = {tclk / 50}
+* at most 100 ns a step at precision speed, where 1 us steps stopped more often
+.csparam tmax = {min(tclk / 50, 100n)}
 
 .include ../netlist/integrator1_core.sp
 .include ../netlist/integrator1.sp
