@@ -1,5 +1,10 @@
 * junrot loop: the whole modulator for 160 clocks after reset
-* vdd, scan and vdiff come from the header; junrot.loop adds the cells and levels
+* vdd, scan and vdiff come from the header; junrot.loop adds the cells and levels.
+*
+* junrot.loop runs this deck in pieces of a few clocks, each continuing from the state that the
+* one before it saved (resume = 1, from tfrom to tto of the whole run, with the node voltages as
+* .ic lines and the DWA state in its RTL), so that a piece that stops with 'timestep too small'
+* can be run again with shorter steps. A piece starts T/128 before a clock, when every phase is low.
 
 * looser tolerances than the other benches, to keep a run of 160 clocks affordable and to pass
 * the phase edges where tighter ones stopped with 'timestep too small'
@@ -7,14 +12,19 @@
 
 .param tclk = {scan > 0.5 ? 3.25521u : 52.0833u}
 .param tramp = 2u
-.param tstart = {tramp}
-.param trelease = {tstart + 2.5 * tclk - tclk / 64}
-.param tstop = {trelease + tclk / 64 + 160.5 * tclk}
+.param resume = 0
+.param tfrom = 0
+.param tstart = {resume > 0.5 ? tclk / 128 : tramp}
+.param trelease = {resume > 0.5 ? tclk : tstart + 2.5 * tclk - tclk / 64}
+* end of the whole run: 160.5 clocks after the release
+.param tend = {tramp + 163 * tclk}
+.param tto = {tend}
+.param tstep = 1
 .csparam tclk = {tclk}
-.csparam trelease = {trelease}
-.csparam tstop = {tstop}
-* at most 100 ns a step at precision speed, where 1 us steps stopped more often
-.csparam tmax = {min(tclk / 50, 100n)}
+.csparam tlen = {tto - tfrom}
+* at most 100 ns a step at precision speed, where 1 us steps stopped more often; tstep scales it
+* down when a piece is run again
+.csparam tmax = {min(tclk / 50, 100n) * tstep}
 
 .include stimulus.sp
 
@@ -32,15 +42,15 @@ CT6 T6 0 5f
 
 
 .control
-save v(vdd) v(PH1) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
-save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-save i(Vdd) v(VREFP) i(Vrefp) v(VREFN) i(Vrefn) v(VCM) i(Vcm) v(VCMI) i(Vcmi) v(vddib) i(Vddib)
+* every node, for the state that the next piece starts from
+save all
 * ngspice drops trtol to 1 for the whole circuit once an XSPICE element is present, which
-* doubles the time points. 4 runs through; 7 stopped with 'timestep too small' at a PH2 edge.
+* doubles the time points; 4 restores most of the default 7
 set xtrtol=4
-tran 1n $&tstop 0 $&tmax
+tran 1n $&tlen 0 $&tmax
 wrdata codes.txt v(vdd) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 wrdata states.txt v(vdd) v(PH1) v(RSTN) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 wrdata supplies.txt v(vdd) i(Vdd) v(VREFP) i(Vrefp) v(VREFN) i(Vrefn) v(VCM) i(Vcm) v(VCMI) i(Vcmi) v(vddib) i(Vddib)
+write state.raw
 .endc
 .end

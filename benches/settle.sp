@@ -5,6 +5,7 @@
 .param tfast = 3.25521u
 .param tclk = {tfast * stretch}
 .param tramp = 2u
+.param resume = 0
 .param tstart = {tramp}
 .param trelease = {tstart + 2.5 * tclk - tclk / 64}
 .csparam tfast = {tfast}

@@ -1,24 +1,25 @@
 * junrot startup: supply ramp, RSTN released in the third clock, output common modes of both integrators
-.param scan = 0
+* vdd and scan come from the header; junrot.startup adds the cells and levels and runs this deck in
+* pieces as junrot.loop does (see benches/loop.sp).
 
-* the tolerances of the loop bench, which pass the phase edges more often than tighter ones
+* the tolerances of the loop bench
 .options reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e11
 
 .param vdiff = 0
 .param tclk = {scan > 0.5 ? 3.25521u : 52.0833u}
 .param tramp = 2u
-.param tstart = {tramp}
-.param trelease = {tstart + 2.5 * tclk - tclk / 64}
-.csparam tstop = {tstart + 24 * tclk}
+.param resume = 0
+.param tfrom = 0
+.param tstart = {resume > 0.5 ? tclk / 128 : tramp}
+.param trelease = {resume > 0.5 ? tclk : tstart + 2.5 * tclk - tclk / 64}
+* 24 clocks from the end of the supply ramp
+.param tend = {tramp + 24 * tclk}
+.param tto = {tend}
+.param tstep = 1
+.csparam tlen = {tto - tfrom}
 * at most 100 ns a step at precision speed, where 1 us steps stopped more often
-.csparam tmax = {min(tclk / 50, 100n)}
+.csparam tmax = {min(tclk / 50, 100n) * tstep}
 
-.include ../netlist/integrator1_core.sp
-.include ../netlist/integrator1.sp
-.include ../netlist/integrator2.sp
-.include ../netlist/dwa.sp
-.include ../netlist/junrot.sp
-.model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa.vvp"] delay=10n
 .include stimulus.sp
 
 Xdut INP INN VREFP VREFN VCM VCMI IBIAS PH1 PH1D PH2 PH2D PH3 PH4 LATCH SCAN RSTN
@@ -33,13 +34,14 @@ CT4 T4 0 5f
 CT5 T5 0 5f
 CT6 T6 0 5f
 
-
 .control
-save v(vdd) v(PH1) v(PH2) v(VCM) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-* ngspice drops trtol to 1 for the whole circuit once an XSPICE element is present, which
-* doubles the time points. 4 runs through; 7 stopped with 'timestep too small' at a PH2 edge.
+* every node, for the state that the next piece starts from
+save all
+* ngspice drops trtol to 1 once an XSPICE element is present; 4 restores most of the default 7
 set xtrtol=4
-tran 1n $&tstop 0 $&tmax
+tran 1n $&tlen 0 $&tmax
+wrdata codes.txt v(vdd) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 wrdata commonmode.txt v(vdd) v(PH1) v(PH2) v(VCM) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+write state.raw
 .endc
 .end

@@ -87,12 +87,24 @@ Loop run far over its CPU budget
    switches, at about 4 ms an iteration for 650 PSP devices. The loop deck runs at reltol 1e-3 instead
    of 1e-4.
 
-'Timestep too small' at a PH2 edge
-   With gear at reltol 1e-3, the loop stopped at the start of a PH2 edge with the cause unrecorded.
-   It needs the DWA's clock bridge to happen (without that bridge, or at reltol 1e-4, the run goes
-   through), and its exact cause inside ngspice's event handling was not found. xtrtol 4 instead of 7
-   and decoupling capacitors on the references let it pass. The trapezoidal rule also passed that
-   edge but stopped later with trouble on the VREFP node.
+Loop runs stop with 'timestep too small'
+   Loop and start-up runs stopped at random points, mostly at phase edges and shortly after the
+   comparators latch, about once in 30 clocks at either speed and at every corner; any change of
+   option, step or circuit moved the point. With `set ngdebug` ngspice reports that a node voltage is
+   NaN at every attempt after the first failure. The kit's PSP and r3_cmc models run through OSDI,
+   whose load takes its operating point from the previous Newton iterate (CKTrhsOld) and not from a
+   prediction out of the accepted states as ngspice's own devices do. Once one Newton iteration has
+   gone astray, every shorter step starts from the same bad point, and the run cannot recover. Runs
+   without the DWA's XSPICE parts, with KLU or Sparse 1.3, at itl4 100, with a larger gmin, with an
+   ideal ladder or ideal reference decoupling all stopped the same way. The loop and start-up
+   benches now run in pieces of eight clocks: each piece saves every node voltage, the next starts
+   from them as .ic lines and from the DWA's pointer and selection, and a piece that stops is run
+   again with shorter maximum steps. The node voltages join without a step at the seams.
+
+Series resistors of the bench sources shorted
+   ngspice folds case, so the source node ph1 and the pin PH1 were one node, and the 100 Ohm of
+   every phase, of RSTN and SCAN and the 1 kOhm of each input sat between one node and itself. The
+   source nodes end in _s now.
 
 'Timestep too small' during the supply ramp
    In precision the maximum time step is T/50, about 1 us, and the 2 us supply ramp was taken in two

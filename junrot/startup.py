@@ -1,13 +1,15 @@
 """Start-up count: clocks from the end of the supply ramp until both output common modes stay near VCM.
 
-Run as the post script of benches/startup.sp; reads commonmode.txt in SIGNOFF_DIR, which holds
-v(vdd), v(ph1), v(ph2), v(vcm), v(v1p), v(v1n), v(v2p), v(v2n).
+Run by signoff as a command bench: it runs benches/startup.sp for 24 clocks in pieces, as
+junrot.loop runs the loop deck, and counts from commonmode.txt, which holds v(vdd), v(ph1), v(ph2),
+v(vcm), v(v1p), v(v1n), v(v2p), v(v2n).
 """
 
 import os
 import sys
 from pathlib import Path
 
+from junrot import loop
 from junrot.measure import MeasureError, falling_crossings, read_wrdata, rising_crossings, value_at
 
 TOLERANCE = 10e-3
@@ -36,13 +38,29 @@ def settle_clocks(time, vectors, tolerance=TOLERANCE):
     return last_bad
 
 
+CLOCKS = 24
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    env = os.environ
     try:
+        folder = Path(env["SIGNOFF_DIR"])
+        scan = float(env["SIGNOFF_SCAN"])
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"startup: {missing} is not set; run this through signoff")
+    base = loop.deck(header, netlist, loop.ROOT / "benches" / "startup.sp", loop.ROOT / "build" / "dwa.vvp")
+    (folder / "run.sp").write_text(base)
+    try:
+        cpu, reruns = loop.run_pieces(folder, base, loop.tclk_of(scan), CLOCKS,
+                                      ("codes.txt", "commonmode.txt"))
         time, vectors = read_wrdata(folder / "commonmode.txt", 8)
-        print(f"clocks = {settle_clocks(time, vectors)}")
-    except MeasureError as failure:
+        clocks = settle_clocks(time, vectors)
+    except (loop.LoopError, MeasureError, OSError, ValueError) as failure:
         sys.exit(f"startup: {failure}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"reruns = {reruns}")
+    print(f"clocks = {clocks}")
 
 
 if __name__ == "__main__":
