@@ -31,6 +31,18 @@ ngspice 45, Icarus Verilog and the IHP SG13G2 kit in `$PDK_ROOT`. The last line 
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
+## How the loop is simulated
+
+The loop bench (`junrot.loop` around benches/loop.sp) simulates every transistor of the modulator
+with the DWA register running as RTL in Icarus through ngspice's d_cosim. It runs the 163 clocks
+(2.5 of reset, 32 to settle, 128 measured) in pieces of eight clocks: each piece writes every node
+voltage at its end, and the next starts from them as .ic lines and from the DWA's pointer and
+selection. ngspice cannot recover once a Newton iteration of the kit's OSDI models has failed, and
+about one clock in thirty hit such a failure; a piece that stops is run again with other maximum
+steps and reltol, and the seams join without a step. The start-up bench runs the same way.
+
+<!-- cpu: CPU_LINE -->
+
 ## Ports
 
 | Pin | Direction | Level | Use |
@@ -60,6 +72,6 @@ following parts of each clock. PH3 and PH4 are PH1 of even and odd clocks.
 RSTN must be held low for two full clocks once the supply, references and IBIAS are up, and is released
 in the third clock between the rise of LATCH and the rise of PH2 (the benches release it at
 2.5 T - T/64). The first decision after the release is then taken with both integrators at rest, so the
-first DAC step matches the input to within one level. The integrators' output common modes are
-within 10 mV of VCM within the startup row's 16 clocks of the end of the supply ramp, counting the
-reset clocks.
+first DAC step matches the input to within one level. The startup row of the results gives the
+clocks from the end of the supply ramp, reset clocks included, until both integrators' output
+common modes stay within 10 mV of VCM; the specification allows 16.
