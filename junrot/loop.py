@@ -11,8 +11,8 @@ benches/dwa_resume.sv. A piece starts T/128 before a clock, when every phase is 
 Pieces exist because ngspice cannot recover from one failed Newton iteration in this circuit: the
 PSP devices (OSDI) take their next guess from that iterate, which has gone to NaN, so every shorter
 step fails too and the run stops with 'timestep too small'. A piece that stops so is run again from
-its start with other maximum steps and reltol (STEPS). The figures come from the pieces that
-ran through; cpu_s counts every ngspice run, failed ones included, and reruns says how many
+its start with other maximum steps, reltol, xtrtol or integration method (STEPS). The figures
+come from the pieces that ran through; cpu_s counts every ngspice run, failed ones included, and reruns says how many
 there were.
 """
 
@@ -35,9 +35,13 @@ TRAMP = 2e-6
 CLOCKS = 163          # 2.5 clocks of reset, 160.5 after the release
 FIRST = 4            # the first piece ends T/128 before clock 4, after the release
 PIECE = 8            # clocks a piece; even, so that PH3 and PH4 keep their order
-# reruns of a piece that stopped: maximum-step scale and reltol. Shorter steps alone often stop at
-# the same edge, since the steps there are set by the breakpoints; a new reltol moves them.
-STEPS = [(1.0, "1e-3"), (0.7, "7e-4"), (0.5, "2e-3"), (0.35, "5e-4"), (1.0, "1e-3 method=trap")]
+# reruns of a piece that stopped: maximum-step scale, the reltol option (with any other option
+# after it) and xtrtol. Shorter steps alone often stop at the same edge, since the steps there are
+# set by the breakpoints; a new reltol, xtrtol or integration method moves them.
+STEPS = [(1.0, "1e-3", 4), (0.7, "7e-4", 4), (0.5, "2e-3", 4), (0.35, "5e-4", 4),
+         (1.0, "1e-3 method=trap", 4), (1.0, "1e-3", 7), (1.0, "1e-3", 2), (1.0, "1e-3 maxord=1", 4),
+         (1.0, "2e-3 method=trap", 4)]
+XTRTOL = "set xtrtol=4\n"
 RELTOL = ".options reltol=1e-3 "
 UNITS = 7
 
@@ -63,9 +67,10 @@ def deck(header, netlist, bench, vvp, root=ROOT):
     return "\n".join(lines) + "\n"
 
 
-def piece_deck(base, tfrom, tto, tstep, reltol, resume):
+def piece_deck(base, tfrom, tto, tstep, reltol, resume, xtrtol=4):
     """The deck of one piece: base with its piece parameters set, and its .ic file when resuming."""
     settings = {RELTOL: f".options reltol={reltol} ",
+                XTRTOL: f"set xtrtol={xtrtol}\n",
                 ".param resume = 0": f".param resume = {1 if resume else 0}",
                 ".param tfrom = 0": f".param tfrom = {tfrom!r}",
                 ".param tto = {tend}": f".param tto = {tto!r}",
@@ -196,7 +201,7 @@ def run_pieces(folder, base, tclk, clocks=CLOCKS, files=("codes.txt", "states.tx
     for index, (tfrom, tto) in enumerate(zip(times[:-1], times[1:])):
         resume = index > 0
         done = False
-        for attempt, (tstep, reltol) in enumerate(STEPS):
+        for attempt, (tstep, reltol, xtrtol) in enumerate(STEPS):
             piece = folder / f"piece{index:02d}" / f"try{attempt}"
             piece.mkdir(parents=True, exist_ok=True)
             if resume:
@@ -205,7 +210,7 @@ def run_pieces(folder, base, tclk, clocks=CLOCKS, files=("codes.txt", "states.tx
                 text = base.replace(str(ROOT / "build" / "dwa.vvp"), str(vvp))
             else:
                 text = base
-            (piece / "run.sp").write_text(piece_deck(text, tfrom, tto, tstep, reltol, resume))
+            (piece / "run.sp").write_text(piece_deck(text, tfrom, tto, tstep, reltol, resume, xtrtol))
             cpu, done = run_ngspice(piece)
             cpu_total += cpu
             if done:

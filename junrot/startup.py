@@ -15,6 +15,15 @@ from junrot.measure import MeasureError, falling_crossings, read_wrdata, rising_
 TOLERANCE = 10e-3
 
 
+class NotSettled(MeasureError):
+    """A common mode is still out of the band in the last clock of the record."""
+
+    def __init__(self, message, clocks, worst):
+        super().__init__(message)
+        self.clocks = clocks
+        self.worst = worst
+
+
 def settle_clocks(time, vectors, tolerance=TOLERANCE):
     """Clocks counted from the first rise of PH1, which starts at the end of the ramp, up to the last
     clock that holds an end-of-phase sample of either common mode outside the tolerance."""
@@ -26,15 +35,19 @@ def settle_clocks(time, vectors, tolerance=TOLERANCE):
     # a few ns before each falling edge, where the phase has settled
     instants = [edge - 5e-9 for edge in ends if edge > starts[0]]
     last_bad = 0
+    worst = 0.0
     for instant in instants:
         ref = value_at(time, vcm, instant)
         for pos, neg in ((v1p, v1n), (v2p, v2n)):
-            mid = (value_at(time, pos, instant) + value_at(time, neg, instant)) / 2
-            if abs(mid - ref) > tolerance:
-                last_bad = max(last_bad, sum(1 for start in starts if start <= instant))
+            error = (value_at(time, pos, instant) + value_at(time, neg, instant)) / 2 - ref
+            if abs(error) > tolerance:
+                clock = sum(1 for start in starts if start <= instant)
+                last_bad = max(last_bad, clock)
+                if clock == len(starts) and abs(error) > abs(worst):
+                    worst = error
     if last_bad >= len(starts):
-        raise MeasureError(f"a common mode was still more than {tolerance * 1e3:.0f} mV from VCM "
-                           f"in the last of {len(starts)} clocks")
+        raise NotSettled(f"a common mode was still more than {tolerance * 1e3:.0f} mV from VCM "
+                         f"in the last of {len(starts)} clocks", len(starts), worst)
     return last_bad
 
 
@@ -55,11 +68,18 @@ def main():
         cpu, reruns = loop.run_pieces(folder, base, loop.tclk_of(scan), CLOCKS,
                                       ("codes.txt", "commonmode.txt"))
         time, vectors = read_wrdata(folder / "commonmode.txt", 8)
-        clocks = settle_clocks(time, vectors)
+        try:
+            clocks, settled = settle_clocks(time, vectors), 1
+        except NotSettled as late:
+            # still out of the band in the last clock: the count is more than the run's length,
+            # so the run's length plus one stands as a lower bound, and settled says so
+            clocks, settled = late.clocks + 1, 0
+            print(f"cm_last_mv = {late.worst * 1e3:.3f}")
     except (loop.LoopError, MeasureError, OSError, ValueError) as failure:
         sys.exit(f"startup: {failure}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"reruns = {reruns}")
+    print(f"settled = {settled}")
     print(f"clocks = {clocks}")
 
 

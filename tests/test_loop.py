@@ -59,8 +59,9 @@ def test_initial_conditions_refuse_nan():
 
 def test_piece_deck_sets_each_parameter_once():
     base = (".options reltol=1e-3 vntol=1e-5\n.param resume = 0\n.param tfrom = 0\n"
-            ".param tto = {tend}\n.param tstep = 1\n\n.control\ntran\n.endc\n")
-    text = loop.piece_deck(base, 1e-6, 2e-6, 0.5, "7e-4", resume=True)
+            ".param tto = {tend}\n.param tstep = 1\n\n.control\nset xtrtol=4\ntran\n.endc\n")
+    text = loop.piece_deck(base, 1e-6, 2e-6, 0.5, "7e-4", resume=True, xtrtol=7)
+    assert "set xtrtol=7\n" in text
     assert ".options reltol=7e-4 vntol=1e-5" in text
     assert ".param resume = 1" in text and ".param tfrom = 1e-06" in text
     assert ".param tto = 2e-06" in text and ".param tstep = 0.5" in text

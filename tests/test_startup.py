@@ -1,7 +1,7 @@
 import pytest
 
 from junrot.measure import MeasureError, read_wrdata, state_figures
-from junrot.startup import settle_clocks
+from junrot.startup import NotSettled, settle_clocks
 
 VDD = 1.2
 
@@ -74,3 +74,10 @@ def test_state_figures_need_the_release(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "commonmode.txt", 8)
+
+
+def test_a_record_that_never_settles_reports_its_length_and_worst_error():
+    with pytest.raises(NotSettled) as late:
+        settle_clocks(*record(lambda t: 0.0, lambda t: -0.015))
+    assert late.value.clocks == 10
+    assert late.value.worst == pytest.approx(-0.015)
