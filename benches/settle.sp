@@ -9,6 +9,9 @@
 .param tstart = {tramp}
 .param trelease = {tstart + 2.5 * tclk - tclk / 64}
 .csparam tfast = {tfast}
+
+* trtol 4 instead of 7: at 7 the slow run stopped with 'timestep too small' at slow_cold
+.options trtol=4
 .csparam tstart = {tstart}
 
 .include ../netlist/integrator1_core.sp

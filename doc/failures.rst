@@ -108,6 +108,10 @@ Loop runs stop with 'timestep too small'
    from them as .ic lines and from the DWA's pointer and selection, and a piece that stops is run
    again with shorter maximum steps. The node voltages join without a step at the seams.
 
+Settling bench stopped at slow_cold
+   With the source resistors in place, the slow run of the settling bench stopped with 'timestep
+   too small' at slow_cold. trtol 4 instead of the default 7 passes it.
+
 Series resistors of the bench sources shorted
    ngspice folds case, so the source node ph1 and the pin PH1 were one node, and the 100 Ohm of
    every phase, of RSTN and SCAN and the 1 kOhm of each input sat between one node and itself. The

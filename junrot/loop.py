@@ -12,8 +12,8 @@ Pieces exist because ngspice cannot recover from one failed Newton iteration in 
 PSP devices (OSDI) take their next guess from that iterate, which has gone to NaN, so every shorter
 step fails too and the run stops with 'timestep too small'. A piece that stops so is run again from
 its start with other maximum steps, reltol, xtrtol or integration method (STEPS). The figures
-come from the pieces that ran through; cpu_s counts every ngspice run, failed ones included, and reruns says how many
-there were.
+come from the pieces that ran through; cpu_s counts every ngspice run, failed ones included, and
+reruns says how many there were.
 """
 
 import os
