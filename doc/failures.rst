@@ -34,12 +34,14 @@ Bias currents 19 % high
 Output common mode 13 mV high
    Charge injection from 0.5 um CMFB switches. Minimum-size switches bring it to 2 to 6 mV.
 
-Output common mode of integrator 1 at 10.2 mV in the loop
+Output common mode of integrator 1 off by more than 10 mV (open)
    The first start-up run that went through at tt in precision ended its phase 1 samples 10.2 mV
    above VCM, against 5.6 mV for OTA1 alone in its bench: the SC CMFB settles the output common mode
    as far from VCM as CMC must sit from VBN, and the sinks needed 5.6 mV more than VBN; the loop adds
    about 4 mV in phase 1. The sinks are 16 % wider now, and OTA1 alone starts 1.2 mV below VCM
-   (ota1_dc, tt, precision).
+   (ota1_dc, tt, precision). Over the corners the start-up runs then end between +6.3 mV (slow_cold,
+   precision) and -11.6 mV (fast_hot, scan), a spread of 18 mV against a band of 20 mV, so centring
+   alone leaves no margin. The CMFB's reference has to follow the sinks' bias across corners.
 
 Switches, comparator and adder
 ------------------------------
