@@ -47,6 +47,15 @@ From `signoff run signoff/junrot.toml` on commit f3824b8. 'On the schematic' mar
 
 <!-- end of results -->
 
+Three runs of that signoff run gave no value and were run again on their own with `signoff sim`
+(schematic) after the fixes of the next commits: the mean-code point at fast_hot, precision,
++0.45 V stopped in one piece at every rerun setting of that commit, and with the wider set of
+settings it gives -0.00 mV (2176 s of CPU, 7 reruns), so the twelve points lie between -0.165 and
++0.330 mV; the settling run at slow_cold stopped with 'timestep too small', and at trtol 4 the
+settling row gives 0.0109 % at tt, 0.0087 % at fast_hot and 0.0012 % at slow_cold; the start-up
+run at fast_hot in scan did not settle within its 24 clocks and now reports 25 clocks as a lower
+bound, which stays pending with its reason in signoff/pending.
+
 ## Use
 
 | Command | What it does |
