@@ -4,7 +4,8 @@
 * junrot.loop runs this deck in pieces of a few clocks, each continuing from the state that the
 * one before it saved (resume = 1, from tfrom to tto of the whole run, with the node voltages as
 * .ic lines and the DWA state in its RTL), so that a piece that stops with 'timestep too small'
-* can be run again with shorter steps. A piece starts T/128 before a clock, when every phase is low.
+* can be run again with other steps, reltol, xtrtol or integration method. A piece starts T/128
+* before a clock, when every phase is low.
 
 * looser tolerances than the other benches, to keep a run of 160 clocks affordable and to pass
 * the phase edges where tighter ones stopped with 'timestep too small'
