@@ -106,6 +106,6 @@ the design now carries, and the last column names what shows it in this project.
      - serious
      - RSTN is held low for two clocks after the supply ramp and released in the third, between the rise
        of LATCH and the rise of PH2, in every bench. The startup count runs from the end of the ramp, so
-       the reset clocks count too, and the CMFB refresh capacitors equal the sense capacitors
-       (Cr = Cs), so each clock removes half of the common-mode error.
+       the reset clocks count too, and the CMFB refresh capacitors are twice the sense capacitors
+       (Cr = 2 Cs), so each clock removes about two thirds of the common-mode error.
      - startup bench at every corner, both speeds, and the loop bench, which uses the same reset length

@@ -34,14 +34,30 @@ Bias currents 19 % high
 Output common mode 13 mV high
    Charge injection from 0.5 um CMFB switches. Minimum-size switches bring it to 2 to 6 mV.
 
-Output common mode of integrator 1 off by more than 10 mV (open)
+Output common modes 4 to 13 mV off, and slow start-up at fast_hot in scan
    The first start-up run that went through at tt in precision ended its phase 1 samples 10.2 mV
-   above VCM, against 5.6 mV for OTA1 alone in its bench: the SC CMFB settles the output common mode
-   as far from VCM as CMC must sit from VBN, and the sinks needed 5.6 mV more than VBN; the loop adds
-   about 4 mV in phase 1. The sinks are 16 % wider now, and OTA1 alone starts 1.2 mV below VCM
-   (ota1_dc, tt, precision). Over the corners the start-up runs then end between +6.3 mV (slow_cold,
-   precision) and -11.6 mV (fast_hot, scan), a spread of 18 mV against a band of 20 mV, so centring
-   alone leaves no margin. The CMFB's reference has to follow the sinks' bias across corners.
+   above VCM. Widening OTA1's sinks by 16 % centred tt, but over the corners the start-up runs then
+   ended between +6.3 mV (slow_cold, precision) and -11.6 mV (fast_hot, scan), and at fast_hot in
+   scan integrator 1 never came within 10 mV in 24 clocks. The SC CMFB settles the output common
+   mode as far from VCM as CMC must sit from VBN. VBN came from a diode-connected sink at VDS = VGS,
+   0.10 V at fast_hot and 0.28 V at slow_cold, while the OTAs' sinks sat at the folding nodes, 0.18
+   to 0.32 V, on wider fingers: with the servo of the OTA1 bench holding the CMFB's balance, CMC sat
+   3 to 13 mV below VBN depending on the corner. Now VBNC comes from a cascode replica stacked on
+   the sink replica, so the folding nodes follow VBN at a nearly constant 60 to 70 mV above it, and
+   the sink replica is one sink finger of either OTA at its current. CMC then sits within 0.6 mV of
+   VBN for OTA1 and 1.3 mV for OTA2 at every corner. What is left comes from the CMFB's top switches,
+   whose channel charge stays on the refresh capacitors each clock and raised the output common mode
+   by 2 to 9 mV; two-unit refresh capacitors (Cr = 2 Cs) halve it, and a sink replica 4 % narrower
+   centres it. OTA1 alone now starts between -0.3 and +4.0 mV (ota1_dc, every corner), and the
+   start-up runs settle in 2 to 4 clocks and end between -2.7 and +6.4 mV at every corner and both
+   speeds. Half-size shorted dummies on the top switches took OTA1's spread over the corners from
+   4.7 to 3.5 mV in its bench; they were left out, since that does not move the start-up count.
+
+OTA benches stopped with 'timestep too small'
+   After the bias change the transient of ota1_loop stopped at tt in both speeds, and ota2_loop at tt
+   in scan. The benches opened their servo before the transient, so the transient's own operating
+   point left CMC and the OTA inputs to gate leakage, and every run began far from the converged
+   state. The servo now also holds that operating point, through switches that open 1 ns in.
 
 Switches, comparator and adder
 ------------------------------
@@ -110,9 +126,12 @@ Loop runs stop with 'timestep too small'
    from them as .ic lines and from the DWA's pointer and selection, and a piece that stops is run
    again with shorter maximum steps. The node voltages join without a step at the seams.
 
-Settling bench stopped at slow_cold
+Settling bench stopped at slow_cold, later at tt
    With the source resistors in place, the slow run of the settling bench stopped with 'timestep
-   too small' at slow_cold. trtol 4 instead of the default 7 passes it.
+   too small' at slow_cold, and trtol 4 instead of the default 7 passed it. After the bias change
+   the slow run stopped at tt instead, 13 us before its end. The cause is the one of the loop runs.
+   The bench is now run by junrot.settle, which runs each of its two runs again with other maximum
+   steps or trtol when it stops, and prints the reruns.
 
 Series resistors of the bench sources shorted
    ngspice folds case, so the source node ph1 and the pin PH1 were one node, and the 100 Ohm of

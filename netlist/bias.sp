@@ -36,18 +36,17 @@ XMPC VBP VBPC mp VDD sg13_lv_pmos w=1.667u l=1u ng=1
 XPB pb VBPC VDD VDD sg13_lv_pmos w=0.2u l=12u ng=1
 XPT VBPC VBPC pb VDD sg13_lv_pmos w=0.2u l=1u ng=1
 
-* leg to vbn
-* one source unit with its cascode; VBN is the gate of one sink unit of ota1
-XN1 n1 VBP VDD VDD sg13_lv_pmos w=1.5u l=6u ng=1
-XN2 VBN VBPC n1 VDD sg13_lv_pmos w=1.667u l=1u ng=1
-XMN VBN VBN VSS VSS sg13_lv_nmos w=1.667u l=4u ng=1
-
-* leg to the vbnc stack
-* half a source unit
-XK1 k1 VBP VDD VDD sg13_lv_pmos w=0.75u l=6u ng=1
-XK2 VBNC VBPC k1 VDD sg13_lv_pmos w=0.833u l=1u ng=1
-* gm/ID 13 at 780 nA/um per L 4u square (gmid_nmos_tt): the bottom device sets the fold
-* nodes near 0.19 V in precision and 0.29 V in scan
-XNB nb VBNC VSS VSS sg13_lv_nmos w=0.2u l=20u ng=1
-XNT VBNC VBNC nb VSS sg13_lv_nmos w=0.33u l=4u ng=1
+* leg to vbn and vbnc
+* one and a half source units with their cascode: the current of one sink finger of either OTA
+XN1 n1 VBP VDD VDD sg13_lv_pmos w=2.25u l=6u ng=1
+XN2 VBNC VBPC n1 VDD sg13_lv_pmos w=2.5u l=1u ng=1
+* cascode replica, stacked on the sink replica: at four times the current density of the OTAs'
+* nmos cascodes it sets VBNC 60 to 70 mV higher than a true replica would, so the folding nodes sit
+* that far above VBN (0.17 V at fast_hot in precision) for DC gain; the sinks' VDS then exceeds the
+* sink replica's by that nearly constant step at every corner, where it used to swing by +-0.1 V
+XNT VBNC VBNC VBN VSS sg13_lv_nmos w=2.5u l=5u ng=1
+* sink replica: one sink finger of either OTA; VBN is its gate and drain. 2.4u and not the
+* finger's 2.5u puts VBN 2.5 mV higher, which centres the output common modes against the offset
+* that the CMFB switches add (2 to 6 mV over the corners)
+XMN VBN VBN VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1
 .ends bias

@@ -16,12 +16,11 @@ XM1 foldn INP tail tail sg13_lv_pmos w=40u l=1.5u ng=8
 XM2 foldp INN tail tail sg13_lv_pmos w=40u l=1.5u ng=8
 
 * sinks
-* 9 units, 70 um2 for flicker and offset; gm/ID 28 at 33 nA/um, L 4u (gmid_nmos_tt); weak
-* inversion keeps their gate leakage onto CMC near 4 pA a side at fast_hot in precision.
-* 17.4u and not 15u: at 15u the CMFB settled CMC 5.6 mV above VBN at tt, and an SC CMFB turns
-* that into the same output common-mode error; 16 % more width at gm/ID 28 takes it out
-XMS1 foldn CMC VSS VSS sg13_lv_nmos w=17.4u l=4u ng=9
-XMS2 foldp CMC VSS VSS sg13_lv_nmos w=17.4u l=4u ng=9
+* 9 units as 6 fingers of 2.5u at 1.5 units each, the finger of the sink replica in bias, so
+* that CMC settles at VBN at every corner; gm/ID 28 at 38 nA/um, L 4u (gmid_nmos_tt); 60 um2
+* for flicker and offset; weak inversion keeps their gate leakage onto CMC near 4 pA a side
+XMS1 foldn CMC VSS VSS sg13_lv_nmos w=15u l=4u ng=6
+XMS2 foldp CMC VSS VSS sg13_lv_nmos w=15u l=4u ng=6
 
 * nmos cascodes
 * gm/ID 30 at 9 nA/um (gmid_nmos_tt): weak inversion keeps VDSsat near 0.1 V at 0.5 V out;

@@ -2,13 +2,18 @@
 .subckt sc_cmfb OUTP OUTN CMC VCM VBN PHR PHRB PHS PHSB VDD VSS
 
 * sense
-* one Cu each; Cr = Cs leaves half the error each clock
+* one Cu each
 XCSP CMC OUTP cap_cmim w=7u l=7u
 XCSN CMC OUTN cap_cmim w=7u l=7u
 
 * refresh
-XCRP topp botp cap_cmim w=7u l=7u
-XCRN topn botn cap_cmim w=7u l=7u
+* two Cu each: Cr = 2 Cs leaves a third of the common-mode error each clock, and halves the offset
+* that the channel charge of the top switches, left on Cr when PHR falls, puts on the output
+* common mode
+XCRP1 topp botp cap_cmim w=7u l=7u
+XCRP2 topp botp cap_cmim w=7u l=7u
+XCRN1 topn botn cap_cmim w=7u l=7u
+XCRN2 topn botn cap_cmim w=7u l=7u
 
 * refresh from VCM and VBN while PHR is high
 * every switch is minimum size: charge injection sets the output common-mode error
