@@ -70,6 +70,15 @@ Rservoc servoc servoc_l 1
 Lservop servop_l inp 1e18
 Lservon servon_l inn 1e18
 Lservoc servoc_l cmc 1e18
+* The servo also holds the transient's own operating point, through switches that open 1 ns in,
+* so that the clocked run starts from the converged state rather than from an operating point
+* with CMC and the OTA inputs left to gate leakage; ngspice treats an S switch as open in .ac
+* and .noise, so these do not load the loop there.
+Sholdp servop inp hold 0 servo_hold
+Sholdn servon inn hold 0 servo_hold
+Sholdc servoc cmc hold 0 servo_hold
+Vhold hold 0 pwl(0 1 1n 1 2n 0)
+.model servo_hold sw vt=0.5 vh=0 ron=1 roff=1e16
 Vtclk tclk 0 {tclk}
 
 .control

@@ -1,4 +1,7 @@
 * junrot settling: integrator 1 loaded by integrator 2, the adder and the flash, full DAC steps in scan
+* junrot.settle adds the header and the cells and runs this deck twice, with stretch 1 and 8; a run
+* that stops with 'timestep too small' is run again with other maximum steps or trtol (see the
+* loop deck for the cause).
 .param scan = 1
 .param vdiff = 0
 .param stretch = 1
@@ -8,11 +11,11 @@
 .param resume = 0
 .param tstart = {tramp}
 .param trelease = {tstart + 2.5 * tclk - tclk / 64}
-.csparam tfast = {tfast}
-
-* trtol 4 instead of 7: at 7 the slow run stopped with 'timestep too small' at slow_cold
+* maximum-step scale and trtol, which junrot.settle changes for a rerun
+.param tstep = 1
 .options trtol=4
-.csparam tstart = {tstart}
+.csparam tstop = {tstart + 10 * tclk}
+.csparam tmax = {tclk / 50 * tstep}
 
 .include ../netlist/integrator1_core.sp
 .include ../netlist/integrator1.sp
@@ -42,17 +45,7 @@ Rsel seld SEL 100
 
 .control
 save v(vdd) v(PH1) v(V1P) v(V1N)
-let tmax = tfast / 50
-let tstop = tstart + 10 * tfast
 tran 1n $&tstop 0 $&tmax
-wrdata settle_fast.txt v(vdd) v(PH1) v(V1P) v(V1N)
-
-* the same sequence with every phase eight times longer gives the settled steps
-alterparam stretch = 8
-reset
-let tmax = tfast * 8 / 50
-let tstop = tstart + 80 * tfast
-tran 1n $&tstop 0 $&tmax
-wrdata settle_slow.txt v(vdd) v(PH1) v(V1P) v(V1N)
+wrdata settle.txt v(vdd) v(PH1) v(V1P) v(V1N)
 .endc
 .end

@@ -1,13 +1,16 @@
 """Settling of integrator 1: full DAC steps at scan speed against the same steps with phases eight times longer.
 
-Run as the post script of benches/settle.sp; reads settle_fast.txt and settle_slow.txt in SIGNOFF_DIR,
-each holding v(vdd), v(ph1), v(v1p), v(v1n).
+Run by signoff as a command bench. It runs benches/settle.sp twice, with stretch 1 (fast) and 8
+(slow), each in its own folder; each run writes settle.txt with v(vdd), v(ph1), v(v1p), v(v1n).
+A run that stops with 'timestep too small' is run again with the next setting of STEPS (maximum-step
+scale, trtol); fast_reruns and slow_reruns say how many reruns there were.
 """
 
 import os
 import sys
 from pathlib import Path
 
+from junrot import loop
 from junrot.measure import MeasureError, falling_crossings, read_wrdata, rising_crossings, value_at
 
 # clocks after the ramp whose phase-1 steps are compared, well after the release in the third clock
@@ -47,15 +50,67 @@ def settling_error(fast, slow):
     return max(errors)
 
 
+# reruns of a run that stopped: maximum-step scale and trtol
+STEPS = [(1.0, 4), (0.7, 4), (1.0, 7), (0.5, 4), (1.0, 1), (0.35, 4)]
+
+
+def deck(header, netlist, bench=loop.ROOT / "benches" / "settle.sp"):
+    """The settle deck with the header and the cells, its relative includes made absolute."""
+    bench = Path(bench)
+    lines = ["* junrot settle run", f".include {header}", f".include {netlist}"]
+    for line in bench.read_text().splitlines()[1:]:
+        fields = line.split()
+        if fields[:1] == [".include"] and not Path(fields[1]).is_absolute():
+            line = f".include {(bench.parent / fields[1]).resolve()}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, base, stretch):
+    """One run of the deck with every phase `stretch` times longer; returns the path of its
+    settle.txt, the CPU seconds and the number of reruns."""
+    cpu_total = 0.0
+    for attempt, (tstep, trtol) in enumerate(STEPS):
+        where = folder / f"stretch{stretch}" / f"try{attempt}"
+        where.mkdir(parents=True, exist_ok=True)
+        text = base
+        for old, new in {".param stretch = 1": f".param stretch = {stretch}",
+                         ".param tstep = 1": f".param tstep = {tstep!r}",
+                         ".options trtol=4": f".options trtol={trtol}"}.items():
+            if text.count(old) != 1:
+                raise MeasureError(f"benches/settle.sp: expected one line '{old}'")
+            text = text.replace(old, new)
+        (where / "run.sp").write_text(text)
+        cpu, done = loop.run_ngspice(where)
+        cpu_total += cpu
+        if done:
+            return where / "settle.txt", cpu_total, attempt
+    raise MeasureError(f"the run with stretch {stretch} stopped with 'timestep too small' at every "
+                       f"setting of {STEPS}; see {where / 'ngspice.log'}")
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    env = os.environ
     try:
-        fast = steps(folder / "settle_fast.txt")
-        slow = steps(folder / "settle_slow.txt")
-        print(f"step_mv = {slow[0] * 1e3:.4g}")
-        print(f"error_pct = {settling_error(fast, slow):.4g}")
-    except MeasureError as failure:
+        folder = Path(env["SIGNOFF_DIR"])
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"settle: {missing} is not set; run this through signoff")
+    base = deck(header, netlist)
+    (folder / "run.sp").write_text(base)
+    try:
+        fast_path, fast_cpu, fast_reruns = run(folder, base, 1)
+        slow_path, slow_cpu, slow_reruns = run(folder, base, 8)
+        fast = steps(fast_path)
+        slow = steps(slow_path)
+        error = settling_error(fast, slow)
+    except (MeasureError, loop.LoopError, OSError, ValueError) as failure:
         sys.exit(f"settle: {failure}")
+    print(f"cpu_s = {fast_cpu + slow_cpu:.1f}")
+    print(f"fast_reruns = {fast_reruns}")
+    print(f"slow_reruns = {slow_reruns}")
+    print(f"step_mv = {slow[0] * 1e3:.4g}")
+    print(f"error_pct = {error:.4g}")
 
 
 if __name__ == "__main__":
