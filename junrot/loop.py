@@ -54,16 +54,23 @@ class LoopError(RuntimeError):
     pass
 
 
-def deck(header, netlist, bench, vvp, root=ROOT):
-    lines = ["* junrot loop run", f".include {header}", f".include {netlist}"]
-    lines += [f".include {root / 'netlist' / (level + '.sp')}" for level in LEVELS]
-    lines.append(f'.model dwa_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10n')
+def bench_lines(bench):
+    """The lines of a bench deck after its title, with its relative includes made absolute."""
     bench = Path(bench)
+    lines = []
     for line in bench.read_text().splitlines()[1:]:
         fields = line.split()
         if fields[:1] == [".include"] and not Path(fields[1]).is_absolute():
             line = f".include {(bench.parent / fields[1]).resolve()}"
         lines.append(line)
+    return lines
+
+
+def deck(header, netlist, bench, vvp, root=ROOT):
+    lines = ["* junrot loop run", f".include {header}", f".include {netlist}"]
+    lines += [f".include {root / 'netlist' / (level + '.sp')}" for level in LEVELS]
+    lines.append(f'.model dwa_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10n')
+    lines += bench_lines(bench)
     return "\n".join(lines) + "\n"
 
 

@@ -56,14 +56,8 @@ STEPS = [(1.0, 4), (0.7, 4), (1.0, 7), (0.5, 4), (1.0, 1), (0.35, 4)]
 
 def deck(header, netlist, bench=loop.ROOT / "benches" / "settle.sp"):
     """The settle deck with the header and the cells, its relative includes made absolute."""
-    bench = Path(bench)
     lines = ["* junrot settle run", f".include {header}", f".include {netlist}"]
-    for line in bench.read_text().splitlines()[1:]:
-        fields = line.split()
-        if fields[:1] == [".include"] and not Path(fields[1]).is_absolute():
-            line = f".include {(bench.parent / fields[1]).resolve()}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + loop.bench_lines(bench)) + "\n"
 
 
 def run(folder, base, stretch):
