@@ -18,27 +18,27 @@ averaging, so unit mismatch is shaped out of the signal band. It runs from one 1
 
 <!-- results: written by python3 -m junrot.readme from the signoff run; do not edit -->
 
-From `signoff run signoff/junrot.toml` on commit f3824b8. 'On the schematic' marks a figure from transistor netlists without layout; rows judged on the model have no figure until the model exists.
+From `signoff run signoff/junrot.toml` on commit 2b9c235. 'On the schematic' marks a figure from transistor netlists without layout; rows judged on the model have no figure until the model exists.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Triangular-weighted mean code over 128 clocks after 32, minus the differential input, at -0.45 V and +0.45 V, both speeds (transistors) | at least -4, at most 4 |  | mV |  | not measured |
-| Mean-code error at 0 V, both speeds (transistors) | at least -4, at most 4 | 0.082418 | mV | tt scan=0 vdiff=0 | met on the schematic |
+| Triangular-weighted mean code over 128 clocks after 32, minus the differential input, at -0.45 V and +0.45 V, both speeds (transistors) | at least -4, at most 4 | 0.4945 | mV | fast_hot scan=0 vdiff=0.45 | met on the schematic |
+| Mean-code error at 0 V, both speeds (transistors) | at least -4, at most 4 | 0.16484 | mV | tt scan=1 vdiff=0 | met on the schematic |
 | Model mean code minus transistor mean code, at the mean_code points (model against transistors) | at least -1, at most 1 |  | mV |  | not measured |
 | Model mean code minus transistor mean code at 0 V (model against transistors) | at least -1, at most 1 |  | mV |  | not measured |
-| First-OTA input offset, mean plus and minus 3 sigma of 30 mismatch samples, before any correction (transistors) | at least -8, at most 8 | 2.5214 | mV | tt, 3sigma of 30 samples | met on the schematic |
-| First-OTA DC gain, least value over +-0.2 V differential output, both bias levels (transistors) | at least 55 | 59.808 | dB | fast_hot scan=1 | met on the schematic |
-| First-integrator error at the end of integration, as a share of a full DAC step, scan speed (extracted transistors) | at most 0.05 |  | % |  | not measured |
+| First-OTA input offset, mean plus and minus 3 sigma of 30 mismatch samples, before any correction (transistors) | at least -8, at most 8 | 2.6217 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| First-OTA DC gain, least value over +-0.2 V differential output, both bias levels (transistors) | at least 55 | 60.796 | dB | fast_hot scan=1 | met on the schematic |
+| First-integrator error at the end of integration, as a share of a full DAC step, scan speed (extracted transistors) | at most 0.05 | 0.01051 | % | tt scan=1 | met on the schematic |
 | Input-referred noise from 0.1 to 18.75 Hz, flicker included, precision speed (model; an estimate from .noise plus kT/C) | at most 30 |  | uVrms |  | not measured |
 | Input-referred noise, stretch goal (model) | at most 15 |  | uVrms |  | not measured (stretch) |
 | DC INL over 33 input levels after a best-fit line, rotation active, both speeds (model) | at most 150 |  | uV |  | not measured |
-| Precision-speed power from every supply and reference, ladder included (transistors) | at most 12 | 3.0436 | uW | tt scan=0 vdiff=0 | met on the schematic |
-| Scan-speed power, stretch goal (transistors) | at most 30 | 10.966 | uW | tt scan=1 vdiff=0 | met on the schematic (stretch) |
-| First integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 73.755 | deg | fast_hot scan=1 | met on the schematic |
-| First integrator, common-mode loop phase margin (transistors) | at least 45 | 85.995 | deg | slow_cold scan=1 | met on the schematic |
-| Second integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 87.153 | deg | fast_hot scan=1 | met on the schematic |
-| Second integrator, common-mode loop phase margin (transistors) | at least 45 | 78.869 | deg | slow_cold scan=1 | met on the schematic |
-| Clocks after the supply ramp until both integrators' output common modes stay within 10 mV of VCM (transistors) | at most 16 |  | clocks |  | not measured |
+| Precision-speed power from every supply and reference, ladder included (transistors) | at most 12 | 3.0368 | uW | tt scan=0 vdiff=0 | met on the schematic |
+| Scan-speed power, stretch goal (transistors) | at most 30 | 10.927 | uW | tt scan=1 vdiff=0 | met on the schematic (stretch) |
+| First integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 74.147 | deg | fast_hot scan=1 | met on the schematic |
+| First integrator, common-mode loop phase margin (transistors) | at least 45 | 84.033 | deg | slow_cold scan=1 | met on the schematic |
+| Second integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 87.143 | deg | fast_hot scan=1 | met on the schematic |
+| Second integrator, common-mode loop phase margin (transistors) | at least 45 | 76.49 | deg | slow_cold scan=1 | met on the schematic |
+| Clocks after the supply ramp until both integrators' output common modes stay within 10 mV of VCM (transistors) | at most 16 | 4 | clocks | tt scan=0 | met on the schematic |
 | DWA logic, failed checks of its self-checking bench around the reference model | at most 0 |  | checks |  | not measured |
 | DWA logic, outputs still unknown after reset in Icarus | at most 0 |  | bits |  | not measured |
 | DWA logic after the stock OpenROAD flow, worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured |
@@ -47,14 +47,10 @@ From `signoff run signoff/junrot.toml` on commit f3824b8. 'On the schematic' mar
 
 <!-- end of results -->
 
-Three runs of that signoff run gave no value and were run again on their own with `signoff sim`
-(schematic) after the fixes of the next commits: the mean-code point at fast_hot, precision,
-+0.45 V stopped in one piece at every rerun setting of that commit, and with the wider set of
-settings it gives -0.00 mV (2176 s of CPU, 7 reruns), so the twelve points lie between -0.165 and
-+0.330 mV; the settling run at slow_cold stopped with 'timestep too small', and at trtol 4 the
-settling row gives 0.0109 % at tt, 0.0087 % at fast_hot and 0.0012 % at slow_cold; the start-up
-run at fast_hot in scan did not settle within its 24 clocks and now reports 25 clocks as a lower
-bound, which stays pending with its reason in signoff/pending.
+Every transistor run of that signoff run gave its figure. The commits after it change only this
+file and how junrot.settle assembles its deck, into the same text. The twelve mean-code points lie
+between -0.124 and +0.495 mV and the output common modes settle in 2 to 4 clocks at every corner and
+both speeds.
 
 ## Use
 
@@ -76,13 +72,15 @@ with the DWA register running as RTL in Icarus through ngspice's d_cosim. It run
 voltage at its end, and the next starts from them as .ic lines and from the DWA's pointer and
 selection. ngspice cannot recover once a Newton iteration of the kit's OSDI models has failed, and
 about one clock in thirty hit such a failure; a piece that stops is run again with other maximum
-steps and reltol, and the seams join without a step. The start-up bench runs the same way.
+steps and reltol, and the seams join without a step. The start-up bench runs the same way, and the
+settling bench runs each of its two runs again with other maximum steps or trtol when it stops.
 
-One loop run of 163 clocks (schematic, full signoff run of 23 December 2026 on this design
-machine, ngspice 45 on one thread) takes 1480 to 1820 s of CPU in scan and 2300 to 2580 s in
-precision at tt, and up to 3240 s at slow_cold in precision, reruns of failed pieces included (up to
-15 in one run). That is three to six times the budget of 9 minutes: every phase edge costs about fifty
-time points through 650 PSP devices at about 4 ms each, and XSPICE forces a lower trtol.
+One loop run of 163 clocks (schematic, the signoff run above, eight runs at a time on the eight
+cores of this design machine, ngspice 45 on one thread each) takes 1760 to 2320 s of CPU in scan and
+2680 to 3640 s in precision at tt and fast_hot, and up to 4010 s at slow_cold in precision, reruns of
+failed pieces included (up to 16 in one run). That is 3.3 to 7.4 times the budget of 9 minutes: every
+phase edge costs about fifty time points through 647 PSP devices at about 4 ms each, XSPICE forces a
+lower trtol, and each rerun repeats a piece.
 
 ## Ports
 
