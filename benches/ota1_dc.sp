@@ -61,27 +61,9 @@ Iramp 0 sump pwl(0 0 {16*tclk} 0 {16*tclk+1n} {-iramp} {24*tclk} {-iramp} {24*tc
 Iramn sumn 0 pwl(0 0 {16*tclk} 0 {16*tclk+1n} {-iramp} {24*tclk} {-iramp} {24*tclk+1n} {iramp}
 + {40*tclk} {iramp} {40*tclk+1n} {-iramp} {52*tclk} {-iramp} {52*tclk+1n} 0)
 
-* Bench servo for .op and .noise. It holds the sense-cap charge that the clocked CMFB
-* converges to, and it grounds the summing nodes for AC so that .noise reads the OTA's own
-* input voltage noise rather than the pair's gate-current noise integrated on Cf.
-Bservop servop 0 v=v(outn)-0.3
-Bservon servon 0 v=v(outp)-0.3
-Bservoc servoc 0 v=(v(outp)+v(outn))/2-0.6+v(vbn)
-Rservop servop servop_l 1
-Rservon servon servon_l 1
-Rservoc servoc servoc_l 1
-Lservop servop_l inp 1e18
-Lservon servon_l inn 1e18
-Lservoc servoc_l cmc 1e18
-* The servo also holds the transient's own operating point, through switches that open 1 ns in,
-* so that the clocked run starts from the converged state rather than from an operating point
-* with CMC and the OTA inputs left to gate leakage; ngspice treats an S switch as open in .ac
-* and .noise, so these do not load the loop there.
-Sholdp servop inp hold 0 servo_hold
-Sholdn servon inn hold 0 servo_hold
-Sholdc servoc cmc hold 0 servo_hold
-Vhold hold 0 pwl(0 1 1n 1 2n 0)
-.model servo_hold sw vt=0.5 vh=0 ron=1 roff=1e16
+.include servo.sp
+* the summing nodes grounded for AC, so that .noise reads the OTA's own input voltage noise rather
+* than the pair's gate-current noise integrated on Cf
 Racp sump sump_ac 1
 Racn sumn sumn_ac 1
 Cacp sump_ac 0 1
