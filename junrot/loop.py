@@ -74,6 +74,15 @@ def deck(header, netlist, bench, vvp, root=ROOT):
     return "\n".join(lines) + "\n"
 
 
+def replace_once(text, settings, source):
+    """text with each key of settings, which must occur exactly once, replaced by its value."""
+    for old, new in settings.items():
+        if text.count(old) != 1:
+            raise LoopError(f"{source}: expected one line '{old}'")
+        text = text.replace(old, new)
+    return text
+
+
 def piece_deck(base, tfrom, tto, tstep, reltol, resume, xtrtol=4):
     """The deck of one piece: base with its piece parameters set, and its .ic file when resuming."""
     settings = {RELTOL: f".options reltol={reltol} ",
@@ -82,11 +91,7 @@ def piece_deck(base, tfrom, tto, tstep, reltol, resume, xtrtol=4):
                 ".param tfrom = 0": f".param tfrom = {tfrom!r}",
                 ".param tto = {tend}": f".param tto = {tto!r}",
                 ".param tstep = 1": f".param tstep = {tstep!r}"}
-    text = base
-    for old, new in settings.items():
-        if text.count(old) != 1:
-            raise LoopError(f"benches/loop.sp: expected one line '{old}'")
-        text = text.replace(old, new)
+    text = replace_once(base, settings, "benches/loop.sp")
     if resume:
         text = text.replace("\n.control\n", "\n.include state.ic\n\n.control\n", 1)
     return text

@@ -67,13 +67,10 @@ def run(folder, base, stretch):
     for attempt, (tstep, trtol) in enumerate(STEPS):
         where = folder / f"stretch{stretch}" / f"try{attempt}"
         where.mkdir(parents=True, exist_ok=True)
-        text = base
-        for old, new in {".param stretch = 1": f".param stretch = {stretch}",
-                         ".param tstep = 1": f".param tstep = {tstep!r}",
-                         ".options trtol=4": f".options trtol={trtol}"}.items():
-            if text.count(old) != 1:
-                raise MeasureError(f"benches/settle.sp: expected one line '{old}'")
-            text = text.replace(old, new)
+        text = loop.replace_once(base, {".param stretch = 1": f".param stretch = {stretch}",
+                                        ".param tstep = 1": f".param tstep = {tstep!r}",
+                                        ".options trtol=4": f".options trtol={trtol}"},
+                                 "benches/settle.sp")
         (where / "run.sp").write_text(text)
         cpu, done = loop.run_ngspice(where)
         cpu_total += cpu
