@@ -18,6 +18,7 @@ reruns says how many there were.
 
 import os
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -66,10 +67,16 @@ def bench_lines(bench):
     return lines
 
 
-def deck(header, netlist, bench, vvp, root=ROOT):
+# The compiled DWA that d_cosim loads, by a name relative to the folder that ngspice runs in:
+# ngspice folds the strings of a .model line to lower case, so an absolute path with capitals in
+# it (a mktemp folder, say) names a file that does not exist. run_pieces puts the file there.
+VVP = "dwa.vvp"
+
+
+def deck(header, netlist, bench, root=ROOT):
     lines = ["* junrot loop run", f".include {header}", f".include {netlist}"]
     lines += [f".include {root / 'netlist' / (level + '.sp')}" for level in LEVELS]
-    lines.append(f'.model dwa_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10n')
+    lines.append(f'.model dwa_rtl d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=10n')
     lines += bench_lines(bench)
     return "\n".join(lines) + "\n"
 
@@ -160,7 +167,8 @@ def dwa_state(codes):
 
 
 def compile_resume(folder, pointer, sel, root=ROOT):
-    vvp = folder / "dwa_resume.vvp"
+    """Compile benches/dwa_resume.sv, the DWA starting from pointer and sel, into folder/VVP."""
+    vvp = folder / VVP
     result = subprocess.run(["iverilog", "-g2012", "-s", "dwa_resume",
                              "-P", f"dwa_resume.POINTER={pointer}", "-P", f"dwa_resume.SEL={sel}",
                              "-o", str(vvp), str(root / "rtl" / "dwa.sv"),
@@ -218,11 +226,10 @@ def run_pieces(folder, base, tclk, clocks=CLOCKS, files=("codes.txt", "states.tx
             piece.mkdir(parents=True, exist_ok=True)
             if resume:
                 (piece / "state.ic").write_text(state["ic"])
-                vvp = compile_resume(piece, state["pointer"], state["sel"])
-                text = base.replace(str(ROOT / "build" / "dwa.vvp"), str(vvp))
+                compile_resume(piece, state["pointer"], state["sel"])
             else:
-                text = base
-            (piece / "run.sp").write_text(piece_deck(text, tfrom, tto, tstep, reltol, resume, xtrtol))
+                shutil.copyfile(ROOT / "build" / VVP, piece / VVP)
+            (piece / "run.sp").write_text(piece_deck(base, tfrom, tto, tstep, reltol, resume, xtrtol))
             cpu, done = run_ngspice(piece)
             cpu_total += cpu
             if done:
@@ -280,7 +287,7 @@ def main():
     except KeyError as missing:
         sys.exit(f"loop: {missing} is not set; run this through signoff")
     tclk = tclk_of(scan)
-    base = deck(header, netlist, ROOT / "benches" / "loop.sp", ROOT / "build" / "dwa.vvp")
+    base = deck(header, netlist, ROOT / "benches" / "loop.sp")
     (folder / "run.sp").write_text(base)
     try:
         cpu, reruns = run_pieces(folder, base, tclk)

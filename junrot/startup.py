@@ -62,7 +62,7 @@ def main():
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     except KeyError as missing:
         sys.exit(f"startup: {missing} is not set; run this through signoff")
-    base = loop.deck(header, netlist, loop.ROOT / "benches" / "startup.sp", loop.ROOT / "build" / "dwa.vvp")
+    base = loop.deck(header, netlist, loop.ROOT / "benches" / "startup.sp")
     (folder / "run.sp").write_text(base)
     try:
         cpu, reruns = loop.run_pieces(folder, base, loop.tclk_of(scan), CLOCKS,
