@@ -104,6 +104,15 @@ A missing compiled DWA gives no error
    block bench prints no figure when no unit is ever selected, and the loop would show a mean code
    stuck at the lowest level.
 
+Every loop run failed in a clone under a folder with capitals in its name
+   A clean clone under /tmp/tmp.llM3pP0c46 failed all fourteen loop runs at the end of their first
+   piece: the selection lines read 0000000 where the codes gave other units. ngspice folds the
+   strings of a .model line to lower case, so d_cosim looked for the compiled DWA under
+   /tmp/tmp.llm3pp0c46 and, as above, ran on without it; the check of the selection lines at the
+   end of each piece caught it. The loop and start-up benches now copy or compile the DWA into the
+   folder of each piece and name it there by a relative name. The DWA block bench (benches/blk_dwa.sp)
+   still names it by an absolute path and has the same fault; no row uses it.
+
 Loop run far over its CPU budget
    The first loop deck took about 24 s of CPU a clock, so 160 clocks would take over an hour. Two
    causes were found. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE
