@@ -291,12 +291,17 @@ def main():
     (folder / "run.sp").write_text(base)
     try:
         cpu, reruns = run_pieces(folder, base, tclk)
-        figures = measure.measure(folder / "codes.txt", folder / "supplies.txt", vdiff)
-        figures.update(measure.state_figures(folder / "states.txt"))
+        end = TRAMP + CLOCKS * tclk
+        figures, counts = measure.measure(folder / "codes.txt", folder / "supplies.txt", vdiff, tclk, end)
+        states, faults = measure.state_figures(folder / "states.txt", vdiff, counts[0], end)
     except (LoopError, measure.MeasureError, OSError, ValueError) as failure:
         sys.exit(f"loop: {failure}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"reruns = {reruns}")
+    for name, value in states.items():
+        print(f"{name} = {value:.6g}")
+    if faults:
+        sys.exit("loop: figures refused: " + "; ".join(faults))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

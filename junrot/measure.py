@@ -1,7 +1,7 @@
-"""Mean code, power and bubbles of a loop run, from ngspice wrdata files.
+"""Mean code, power, bubbles and integrator states of a loop run, from ngspice wrdata files.
 
-Usage: python3 -m junrot.measure --codes FILE --power FILE --vdiff V [--vrefp V] [--vrefn V]
-                                 [--sources vdd,vrefp,vrefn,vcm,vcmi,ibias]
+Usage: python3 -m junrot.measure --codes FILE --power FILE --states FILE --vdiff V --tclk S --end S
+                                 [--vrefp V] [--vrefn V] [--sources vdd,vrefp,vrefn,vcm,vcmi,ibias]
 """
 
 import argparse
@@ -14,7 +14,25 @@ UNITS = 7
 SETTLING = 32
 WINDOW = 128
 CODE_VECTORS = ["vdd", "ph2", "rstn"] + [f"t{i}" for i in range(UNITS)]
+STATE_VECTORS = ["vdd", "ph1", "ph2", "rstn", "vcm", "v1p", "v1n", "v2p", "v2n"]
 SOURCES = ["vdd", "vrefp", "vrefn", "vcm", "vcmi", "ibias"]
+
+# how far a record may stop short of its end, and a PH2 period from one clock
+END_SLACK = 1e-9
+CLOCK_TOLERANCE = 0.01
+
+# integrator states: V1 moves by A1 (U - D) a clock, and both outputs must stay within the swings
+# of the architecture; the common modes must be within CM_BAND of VCM once the start-up time of
+# the specification has passed
+A1 = 0.25
+V1_SWING = 0.2
+V2_SWING = 0.3
+CM_BAND = 10e-3
+STARTUP_CLOCKS = 16
+BEFORE_EDGE = 5e-9
+# V1's first step may differ from A1 (U - D) by the OTA offset and the capacitor ratio
+FIRST_STEP_SLACK = 4e-3
+FIRST_STEP_SHARE = 0.15
 
 
 class MeasureError(ValueError):
@@ -88,6 +106,25 @@ def decode(bits):
     return count, any(bits[i + 1] and not bits[i] for i in range(len(bits) - 1))
 
 
+def require_end(path, time, end):
+    """A record must reach the end of its run."""
+    if time[-1] < end - END_SLACK:
+        raise MeasureError(f"{path}: ends at {time[-1]:.9g} s, short of the run's end at {end:.9g} s")
+
+
+def check_clock(edges, tclk):
+    """Consecutive PH2 edges must lie one clock apart, so that no clock is lost from a record."""
+    for first, second in zip(edges, edges[1:]):
+        if abs(second - first - tclk) > CLOCK_TOLERANCE * tclk:
+            raise MeasureError(f"PH2 edges at {first:.9g} s and {second:.9g} s lie "
+                               f"{(second - first) / tclk:.4g} clocks apart")
+
+
+def level(count, vrefp=0.9, vrefn=0.3):
+    """Differential DAC level of a code with `count` units selected, in volts."""
+    return (2 * count - UNITS) / UNITS * (vrefp - vrefn)
+
+
 def read_codes(time, vectors):
     """Clock edges, codes and the least distance of a T line from VDD/2, from the release of RSTN on."""
     vdd, ph2, rstn, *thermometer = vectors
@@ -113,7 +150,7 @@ def mean_code(counts, vrefp, vrefn):
     """Triangular-weighted mean of the DAC levels over the window after settling, in volts."""
     if len(counts) < SETTLING + WINDOW:
         raise MeasureError(f"{len(counts)} codes after release, need {SETTLING + WINDOW}")
-    levels = [(2 * n - UNITS) / UNITS * (vrefp - vrefn) for n in counts[SETTLING:SETTLING + WINDOW]]
+    levels = [level(n, vrefp, vrefn) for n in counts[SETTLING:SETTLING + WINDOW]]
     w = weights()
     return sum(a * b for a, b in zip(w, levels)) / sum(w)
 
@@ -136,22 +173,31 @@ def average_power(time, volts, amps, start, stop):
     return energy / (stop - start)
 
 
-def measure(codes_path, power_path, vdiff, vrefp=0.9, vrefn=0.3, sources=SOURCES):
+def measure(codes_path, power_path, vdiff, tclk, end, vrefp=0.9, vrefn=0.3, sources=SOURCES):
+    """Mean-code error, power and bubbles of a loop record, and the codes from the release on.
+
+    Every source's power counts at its magnitude: a reference that sinks current costs its
+    buffer as much as one that sources it.
+    """
     time, vectors = read_wrdata(codes_path, len(CODE_VECTORS))
+    require_end(codes_path, time, end)
     edges, codes, margin = read_codes(time, vectors)
     if len(codes) < SETTLING + WINDOW:
         raise MeasureError(f"{codes_path}: truncated, {len(codes)} codes after release, "
                            f"need {SETTLING + WINDOW}")
+    check_clock(edges, tclk)
     decoded = [decode(bits) for bits in codes]
-    mean = mean_code([n for n, _ in decoded], vrefp, vrefn)
+    counts = [n for n, _ in decoded]
+    mean = mean_code(counts, vrefp, vrefn)
 
     # the window of a code is the clock period that ends at its PH2 edge
     start, stop = edges[SETTLING - 1], edges[SETTLING + WINDOW - 1]
     power_time, power_vectors = read_wrdata(power_path, 2 * len(sources))
+    require_end(power_path, power_time, end)
     powers = {}
     for index, name in enumerate(sources):
         volts, amps = power_vectors[2 * index], power_vectors[2 * index + 1]
-        powers[name] = average_power(power_time, volts, amps, start, stop)
+        powers[name] = abs(average_power(power_time, volts, amps, start, stop))
 
     return {
         "error_mv": (mean - vdiff) * 1e3,
@@ -161,7 +207,7 @@ def measure(codes_path, power_path, vdiff, vrefp=0.9, vrefn=0.3, sources=SOURCES
         "codes": len(codes),
         "t_margin_mv": margin * 1e3,
         **{f"power_{name}_uw": value * 1e6 for name, value in powers.items()},
-    }
+    }, counts
 
 
 def falling_crossings(time, signal, vdd, after=-math.inf):
@@ -169,24 +215,71 @@ def falling_crossings(time, signal, vdd, after=-math.inf):
     return rising_crossings(time, [v - x for v, x in zip(vdd, signal)], vdd, after)
 
 
-def state_figures(states_path):
-    """V1 at the end of the first phase 1 after release, and the peak of |V2| after release,
-    both differential, in mV.
+def phase_ends(time, ph1, ph2, vdd, after):
+    """Instants just before each fall of PH1 and PH2 later than `after`, with the phase's number."""
+    ends = [(edge, 1) for edge in falling_crossings(time, ph1, vdd, after)]
+    ends += [(edge, 2) for edge in falling_crossings(time, ph2, vdd, after)]
+    return [(edge - BEFORE_EDGE, phase) for edge, phase in sorted(ends)]
 
-    The states file holds v(vdd), v(ph1), v(rstn), v(v1p), v(v1n), v(v2p), v(v2n).
+
+def state_figures(states_path, vdiff, first_count, end, vrefp=0.9, vrefn=0.3):
+    """Figures of the integrator outputs at the end of each phase after the release, in mV, and the
+    faults that void a loop run's figures.
+
+    V1 after the first phase 1 must be A1 (U - D) of the first code; V1 and V2 must stay within
+    their swings; from clock STARTUP_CLOCKS on (clocks counted from the end of the supply ramp,
+    the first rise of PH1) both output common modes must lie within CM_BAND of VCM.
     """
-    time, (vdd, ph1, rstn, v1p, v1n, v2p, v2n) = read_wrdata(states_path, 7)
+    time, vectors = read_wrdata(states_path, len(STATE_VECTORS))
+    require_end(states_path, time, end)
+    vdd, ph1, ph2, rstn, vcm, v1p, v1n, v2p, v2n = vectors
     releases = rising_crossings(time, rstn, vdd)
     if not releases:
         raise MeasureError(f"{states_path}: RSTN never rises through VDD/2")
-    release = releases[0]
-    ends = falling_crossings(time, ph1, vdd, after=release)
-    if not ends:
+    instants = phase_ends(time, ph1, ph2, vdd, releases[0])
+    if not any(phase == 1 for _, phase in instants):
         raise MeasureError(f"{states_path}: PH1 never falls after the release")
-    first = ends[0] - 5e-9
-    v1_first = value_at(time, v1p, first) - value_at(time, v1n, first)
-    v2_peak = max(abs(p - n) for t, p, n in zip(time, v2p, v2n) if t > release)
-    return {"v1_first_mv": v1_first * 1e3, "v2_peak_mv": v2_peak * 1e3}
+    starts = rising_crossings(time, ph1, vdd)
+
+    def sample(pos, neg, t):
+        return value_at(time, pos, t) - value_at(time, neg, t)
+
+    first = next(t for t, phase in instants if phase == 1)
+    v1_first = sample(v1p, v1n, first)
+    expected = A1 * (vdiff - level(first_count, vrefp, vrefn))
+    faults = []
+    if abs(v1_first - expected) > FIRST_STEP_SLACK + FIRST_STEP_SHARE * abs(expected):
+        faults.append(f"V1 after the first clock is {v1_first * 1e3:.2f} mV where the first code "
+                      f"gives {expected * 1e3:.2f} mV")
+
+    figures = {"v1_first_mv": v1_first * 1e3, "v1_expected_mv": expected * 1e3}
+    for name, pos, neg, swing in (("v1", v1p, v1n, V1_SWING), ("v2", v2p, v2n, V2_SWING)):
+        peak = 0.0
+        for phase in (1, 2):
+            values = [sample(pos, neg, t) for t, at in instants if at == phase]
+            figures[f"{name}_ph{phase}_min_mv"] = min(values) * 1e3
+            figures[f"{name}_ph{phase}_max_mv"] = max(values) * 1e3
+            peak = max(peak, max(abs(value) for value in values))
+        figures[f"{name}_peak_mv"] = peak * 1e3
+        if peak > swing:
+            faults.append(f"{name.upper()} reaches {peak * 1e3:.1f} mV at the end of a phase, "
+                          f"beyond its swing of {swing * 1e3:.0f} mV")
+
+    worst = 0.0
+    for name, pos, neg in (("integrator 1", v1p, v1n), ("integrator 2", v2p, v2n)):
+        for t, _ in instants:
+            clock = sum(1 for start in starts if start <= t)
+            if clock <= STARTUP_CLOCKS:
+                continue
+            error = (value_at(time, pos, t) + value_at(time, neg, t)) / 2 - value_at(time, vcm, t)
+            if abs(error) > abs(worst):
+                worst = error
+            if abs(error) > CM_BAND:
+                faults.append(f"the output common mode of {name} is {error * 1e3:.1f} mV from VCM "
+                              f"in clock {clock}")
+                break
+    figures["cm_worst_mv"] = worst * 1e3
+    return figures, faults
 
 
 def main(argv=None):
@@ -195,20 +288,28 @@ def main(argv=None):
                         help="wrdata of " + " ".join(f"v({name})" for name in CODE_VECTORS))
     parser.add_argument("--power", required=True,
                         help="wrdata of the voltage across and the current of each source, in --sources order")
+    parser.add_argument("--states", required=True,
+                        help="wrdata of " + " ".join(f"v({name})" for name in STATE_VECTORS))
     parser.add_argument("--vdiff", type=float, required=True, help="differential input, V")
+    parser.add_argument("--tclk", type=float, required=True, help="clock period, s")
+    parser.add_argument("--end", type=float, required=True, help="end of the run, s")
     parser.add_argument("--vrefp", type=float, default=0.9, help="V, default 0.9")
     parser.add_argument("--vrefn", type=float, default=0.3, help="V, default 0.3")
     parser.add_argument("--sources", default=",".join(SOURCES), help="names of the sources, default %(default)s")
     args = parser.parse_args(argv)
     sources = [name.strip() for name in args.sources.split(",") if name.strip()]
     try:
-        figures = measure(args.codes, args.power, args.vdiff, args.vrefp, args.vrefn, sources)
+        figures, counts = measure(args.codes, args.power, args.vdiff, args.tclk, args.end,
+                                  args.vrefp, args.vrefn, sources)
+        states, faults = state_figures(args.states, args.vdiff, counts[0], args.end, args.vrefp, args.vrefn)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in {**states, **figures}.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    for fault in faults:
+        print(f"measure: {fault}", file=sys.stderr)
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":

@@ -24,13 +24,14 @@ class NotSettled(MeasureError):
         self.worst = worst
 
 
-def settle_clocks(time, vectors, tolerance=TOLERANCE):
+def settle_clocks(time, vectors, clocks, tolerance=TOLERANCE):
     """Clocks counted from the first rise of PH1, which starts at the end of the ramp, up to the last
-    clock that holds an end-of-phase sample of either common mode outside the tolerance."""
+    clock that holds an end-of-phase sample of either common mode outside the tolerance. The record
+    must hold every one of the run's `clocks` clocks."""
     vdd, ph1, ph2, vcm, v1p, v1n, v2p, v2n = vectors
     starts = rising_crossings(time, ph1, vdd)
-    if len(starts) < 3:
-        raise MeasureError("fewer than three clocks in the record")
+    if len(starts) != clocks:
+        raise MeasureError(f"the record holds {len(starts)} clocks, the run has {clocks}")
     ends = sorted(falling_crossings(time, ph1, vdd) + falling_crossings(time, ph2, vdd))
     # a few ns before each falling edge, where the phase has settled
     instants = [edge - 5e-9 for edge in ends if edge > starts[0]]
@@ -69,7 +70,7 @@ def main():
                                       ("codes.txt", "commonmode.txt"))
         time, vectors = read_wrdata(folder / "commonmode.txt", 8)
         try:
-            clocks, settled = settle_clocks(time, vectors), 1
+            clocks, settled = settle_clocks(time, vectors, CLOCKS), 1
         except NotSettled as late:
             # still out of the band in the last clock: the count is more than the run's length,
             # so the run's length plus one stands as a lower bound, and settled says so

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from junrot.measure import MeasureError
@@ -45,3 +47,42 @@ def test_short_record_fails(tmp_path):
     path.write_text("0 1.2 0 0 0 0.6 0 0.6\n1e-6 1.2 1e-6 0 1e-6 0.6 1e-6 0.6\n")
     with pytest.raises(MeasureError):
         steps(path)
+
+
+def write_settling(path, stretch, residue_at_end, jump=0.02):
+    """Ten clocks of period `stretch` with PH1 from 0.1 to 0.55 of each. V1 starts a 150 mV step at
+    0.12 and settles exponentially through phase 1 into phase 2, leaving `residue_at_end(clock)` of
+    the step 3 ns before PH1 falls; in the middle of each phase 2 it jumps by `jump`, as the input
+    charge would, and keeps it."""
+    step = 0.15
+    lines = []
+    v1_before = 0.0
+    for clock in range(10):
+        sign = 1 if clock % 2 == 0 else -1
+        share = residue_at_end(clock) if stretch < 2e-6 else 1e-9
+        tau = (0.55 * stretch - 3e-9 - 0.12 * stretch) / -math.log(share)
+        for i in range(400):
+            t = clock * stretch + i * stretch / 400
+            phase = i / 400
+            ph1 = VDD if 0.1 <= phase < 0.55 else 0.0
+            v1 = v1_before
+            if phase >= 0.12:
+                v1 += sign * step * (1 - math.exp(-(phase - 0.12) * stretch / tau))
+            if phase >= 0.75:
+                v1 += jump
+            lines.append(f"{t:.12e} {VDD} {t:.12e} {ph1} {t:.12e} {0.6 + v1 / 2:.12e} {t:.12e} {0.6 - v1 / 2:.12e}")
+        v1_before = v1_before + sign * step + jump
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_error_taken_at_the_end_of_integration(tmp_path):
+    # 0.1 % of the step is left when PH1 falls in the compared clocks, under 0.001 % by the middle
+    # of phase 2 and 1 % in every other clock; a jump in phase 2 must not count. What the clock
+    # before leaves (about 0.008 % of a step) adds to the first compared clock.
+    def residue(clock):
+        return 1e-3 if clock in (8, 9) else 1e-2
+    fast = steps(write_settling(tmp_path / "fast.txt", 1e-6, residue))
+    slow = steps(write_settling(tmp_path / "slow.txt", 8e-6, residue))
+    assert [abs(s) for s in slow] == pytest.approx([0.15, 0.15], rel=1e-6)
+    assert settling_error(fast, slow) == pytest.approx(0.1, rel=0.05)

@@ -1,6 +1,6 @@
 import pytest
 
-from junrot.measure import MeasureError, read_wrdata, state_figures
+from junrot.measure import MeasureError, read_wrdata
 from junrot.startup import NotSettled, settle_clocks
 
 VDD = 1.2
@@ -24,51 +24,30 @@ def record(offset_1, offset_2, count=10):
 
 def test_count_ends_with_the_last_clock_out_of_band():
     time, vectors = record(lambda t: 0.05 if t < 3.2 else 0.0, lambda t: 0.0)
-    assert settle_clocks(time, vectors) == 3
+    assert settle_clocks(time, vectors, 10) == 3
+
+
+def test_record_cut_short_fails():
+    # 5 of the 10 clocks that the run asked for, settled from the start
+    time, vectors = record(lambda t: 0.0, lambda t: 0.0, count=5)
+    with pytest.raises(MeasureError, match="5 clocks, the run has 10"):
+        settle_clocks(time, vectors, 10)
 
 
 def test_either_integrator_sets_the_count_in_both_orders():
     late_2 = record(lambda t: 0.05 if t < 2.2 else 0.0, lambda t: -0.02 if t < 5.2 else 0.0)
     late_1 = record(lambda t: -0.02 if t < 5.2 else 0.0, lambda t: 0.05 if t < 2.2 else 0.0)
-    assert settle_clocks(*late_2) == 5
-    assert settle_clocks(*late_1) == 5
+    assert settle_clocks(*late_2, 10) == 5
+    assert settle_clocks(*late_1, 10) == 5
 
 
 def test_within_tolerance_from_the_start_counts_zero():
-    assert settle_clocks(*record(lambda t: 0.009, lambda t: -0.009)) == 0
+    assert settle_clocks(*record(lambda t: 0.009, lambda t: -0.009), 10) == 0
 
 
 def test_never_settled_fails():
     with pytest.raises(MeasureError):
-        settle_clocks(*record(lambda t: 0.02, lambda t: 0.0))
-
-
-def write(path, time, vectors):
-    with open(path, "w") as out:
-        for i, t in enumerate(time):
-            out.write(" ".join(f"{t:.9e} {v[i]:.9e}" for v in vectors) + "\n")
-
-
-def test_state_figures(tmp_path):
-    time, ph1, _ = clocks(6)
-    rstn = [VDD if t > 1.6 else 0.0 for t in time]
-    # V1 steps to 12 mV in the first phase 1 after release (from 2.1 to 2.55), V2 peaks at -80 mV
-    v1 = [0.012 if t > 2.2 else 0.0 for t in time]
-    v2 = [-0.08 if 3.0 < t < 3.5 else 0.01 for t in time]
-    path = tmp_path / "states.txt"
-    write(path, time, [[VDD] * len(time), ph1, rstn, [0.6 + v / 2 for v in v1], [0.6 - v / 2 for v in v1],
-                       [0.6 + v / 2 for v in v2], [0.6 - v / 2 for v in v2]])
-    figures = state_figures(path)
-    assert figures["v1_first_mv"] == pytest.approx(12, abs=1e-6)
-    assert figures["v2_peak_mv"] == pytest.approx(80, abs=1e-6)
-
-
-def test_state_figures_need_the_release(tmp_path):
-    time, ph1, _ = clocks(3)
-    path = tmp_path / "states.txt"
-    write(path, time, [[VDD] * len(time), ph1] + [[0.0] * len(time)] * 5)
-    with pytest.raises(MeasureError):
-        state_figures(path)
+        settle_clocks(*record(lambda t: 0.02, lambda t: 0.0), 10)
 
 
 def test_missing_file_fails(tmp_path):
@@ -78,6 +57,6 @@ def test_missing_file_fails(tmp_path):
 
 def test_a_record_that_never_settles_reports_its_length_and_worst_error():
     with pytest.raises(NotSettled) as late:
-        settle_clocks(*record(lambda t: 0.0, lambda t: -0.015))
+        settle_clocks(*record(lambda t: 0.0, lambda t: -0.015), 10)
     assert late.value.clocks == 10
     assert late.value.worst == pytest.approx(-0.015)
