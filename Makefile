@@ -3,6 +3,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/junrot.toml
+# every configuration but the locked limits that they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 .PHONY: all loop rtl tables test pytest signoff lock clean
@@ -26,9 +28,13 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the commit and the state of the tree go beside the reports, for the README's table
 signoff: rtl
 	$(SIGNOFF) lock
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	mkdir -p build
+	git rev-parse --short HEAD > build/commit
+	if [ -z "$$(git status --porcelain)" ]; then echo clean; else echo modified; fi > build/tree
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -1,9 +1,11 @@
 """Write the results table of README.md from a signoff run's spec/table.md.
 
 Usage: python3 -m junrot.readme [build/signoff/junrot]
+
+The commit and the state of the tree come from build/commit and build/tree, which `make signoff`
+writes before it runs signoff, so the table names the run and not the checkout it is written in.
 """
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -40,9 +42,15 @@ def render(rows, run):
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else "build/signoff/junrot")
     rows = read_table(folder / "spec" / "table.md")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "an uncommitted tree"
-    run = (f"From `signoff run signoff/junrot.toml` on commit {commit}. "
+    try:
+        commit = Path("build/commit").read_text().strip()
+        tree = Path("build/tree").read_text().strip()
+    except OSError as missing:
+        raise SystemExit(f"{missing.filename}: missing; run make signoff first") from None
+    if not commit or tree not in ("clean", "modified"):
+        raise SystemExit("build/commit or build/tree is garbled")
+    state = "a clean tree" if tree == "clean" else "a tree with uncommitted changes"
+    run = (f"From `signoff run signoff/junrot.toml` on commit {commit}, {state}. "
            "'On the schematic' marks a figure from transistor netlists without layout; "
            "rows judged on the model have no figure until the model exists.")
     readme = Path("README.md")
