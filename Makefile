@@ -7,12 +7,12 @@ CONFIG := signoff/junrot.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all loop rtl tables test pytest signoff lock clean
+.PHONY: all loop rtl gds tables test pytest signoff lock clean
 
 all: loop
 
 # whole loop at tt, precision speed, 0 V input
-loop: rtl
+loop: rtl gds
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at scan=0 --at vdiff=0 -j 1 --out build/loop
 
 rtl: build/dwa.vvp
@@ -20,6 +20,11 @@ rtl: build/dwa.vvp
 build/dwa.vvp: rtl/dwa.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# the drawn core of integrator 1, always redrawn (a few seconds); the kit's PCells come from the
+# Python that carries KLayout's module (PYTHON_EXE)
+gds:
+	$(PYTHON) layout/integrator1_core.py build/gds/integrator1_core.gds
 
 tables:
 	$(PYTHON) -m junrot.sizing junrot/tables
@@ -29,7 +34,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the commit and the state of the tree go beside the reports, for the README's table
-signoff: rtl
+signoff: rtl gds
 	$(SIGNOFF) lock
 	mkdir -p build
 	git rev-parse --short HEAD > build/commit

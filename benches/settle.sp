@@ -17,7 +17,6 @@
 .csparam tstop = {tstart + 10 * tclk}
 .csparam tmax = {tclk / 50 * tstep}
 
-.include ../netlist/integrator1_core.sp
 .include ../netlist/integrator1.sp
 .include ../netlist/integrator2.sp
 .include stimulus.sp

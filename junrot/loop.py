@@ -30,7 +30,7 @@ from junrot import measure
 ROOT = Path(__file__).resolve().parent.parent
 
 # levels above the leaf cells, innermost first
-LEVELS = ["integrator1_core", "integrator1", "integrator2", "dwa", "junrot"]
+LEVELS = ["integrator1", "integrator2", "dwa", "junrot"]
 
 TRAMP = 2e-6
 CLOCKS = 163          # 2.5 clocks of reset, 160.5 after the release

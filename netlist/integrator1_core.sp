@@ -156,33 +156,4 @@ XCfN52 SUMN OUTN cap_cmim w=7u l=7u
 XCfN53 SUMN OUTN cap_cmim w=7u l=7u
 XCfN54 SUMN OUTN cap_cmim w=7u l=7u
 XCfN55 SUMN OUTN cap_cmim w=7u l=7u
-
-* wire loads: summing nodes span the arrays, outputs run to integrator 2 and the CMFB
-XWsump SUMP VSS cparasitic c=30f
-XWsumn SUMN VSS cparasitic c=30f
-XWoutp OUTP VSS cparasitic c=50f
-XWoutn OUTN VSS cparasitic c=50f
-
-* plate parasitics: the kit's cap_cmim leaves them to extraction. The array plates float between
-* phases, and without a capacitance to ground they swing far past the references there.
-XWintopp INTOPP VSS cparasitic c=10f
-XWintopn INTOPN VSS cparasitic c=10f
-XWinbotp INBOTP VSS cparasitic c=20f
-XWinbotn INBOTN VSS cparasitic c=20f
-XWdactopp DACTOPP VSS cparasitic c=10f
-XWdactopn DACTOPN VSS cparasitic c=10f
-XWdacbotp0 DACBOTP0 VSS cparasitic c=3f
-XWdacbotp1 DACBOTP1 VSS cparasitic c=3f
-XWdacbotp2 DACBOTP2 VSS cparasitic c=3f
-XWdacbotp3 DACBOTP3 VSS cparasitic c=3f
-XWdacbotp4 DACBOTP4 VSS cparasitic c=3f
-XWdacbotp5 DACBOTP5 VSS cparasitic c=3f
-XWdacbotp6 DACBOTP6 VSS cparasitic c=3f
-XWdacbotn0 DACBOTN0 VSS cparasitic c=3f
-XWdacbotn1 DACBOTN1 VSS cparasitic c=3f
-XWdacbotn2 DACBOTN2 VSS cparasitic c=3f
-XWdacbotn3 DACBOTN3 VSS cparasitic c=3f
-XWdacbotn4 DACBOTN4 VSS cparasitic c=3f
-XWdacbotn5 DACBOTN5 VSS cparasitic c=3f
-XWdacbotn6 DACBOTN6 VSS cparasitic c=3f
 .ends integrator1_core

@@ -1,0 +1,45 @@
+"""Writes each of the kit's PCells named in a JSON list to a GDS file of its own.
+
+Run by the Python that carries KLayout's module (PYTHON_EXE):
+    pcells.py LIST.json FOLDER
+LIST.json holds [{"name": ..., "pcell": "nmos", "params": {"w": "2u", ...}}, ...].
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import pya
+
+KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+
+def main():
+    devices = json.loads(Path(sys.argv[1]).read_text())
+    folder = Path(sys.argv[2])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    technology = pya.Technology.create_technology("sg13g2")
+    technology.load(str(KLAYOUT / "tech" / "sg13g2.lyt"))
+    sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+    # one layout for each PCell: several variants in one layout have shared sub-cells
+    for device in devices:
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = "sg13g2"
+        variant = layout.create_cell(device["pcell"], "SG13_dev", device["params"])
+        if variant is None or variant.bbox().empty():
+            sys.exit(f"pcells: {device['pcell']} {device['params']} gave no layout")
+        top = layout.create_cell(device["name"])
+        top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+        top.flatten(True)
+        options = pya.SaveLayoutOptions()
+        options.select_cell(top.cell_index())
+        layout.write(str(folder / f"{device['name']}.gds"), options)
+
+
+if __name__ == "__main__":
+    main()
