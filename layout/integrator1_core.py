@@ -314,7 +314,11 @@ def device_row(d, pcells, y_top, slots, gate_nets, sd_nets, tap=None, pmos=False
     active_top = gate_y[-1] - 1.0
     active_bottom = active_top - height
     sd_y = [active_bottom - 0.65 - BUS_PITCH * k for k in range(len(sd_nets))]
-    bus_y = dict(zip(gate_nets, gate_y)) | dict(zip(sd_nets, sd_y))
+    # A net may have more than one bus (a screen); its devices use the one nearest to them.
+    rails = [(net, y) for nets, y in zip(gate_nets + sd_nets, gate_y + sd_y) for net in nets.split("|")]
+    bus_y = {}
+    for net, y in rails:
+        bus_y.setdefault(net, y)
     reach = {}
 
     def touch(net, x):
@@ -387,7 +391,7 @@ def device_row(d, pcells, y_top, slots, gate_nets, sd_nets, tap=None, pmos=False
         bottom = y - 0.5
     if pmos:
         d.box(NWELL, left - 0.9, bottom, right + 0.9, active_top + 0.7)
-    buses = [(net, bus_y[net], *reach[net]) for net in gate_nets + sd_nets if net in reach]
+    buses = [(net, y, *(reach[net] if y == bus_y[net] else (left, right))) for net, y in rails if net in reach]
     return buses, bottom, left, right
 
 
@@ -395,7 +399,7 @@ def cap_row(d, y_top, caps, sd_nets):
     """CMFB capacitors in a row, each contact dropping on Metal3 to its net's bus below the row."""
     y = y_top - 4.1
     total = PITCH_X * len(caps)
-    bus_y = {net: y - 5.6 - BUS_PITCH * k for k, net in enumerate(sd_nets)}
+    bus_y = {net: y - 5.6 - BUS_PITCH * k for k, nets in enumerate(sd_nets) for net in nets.split("|")}
     reach = {}
 
     def drop(net, x, y_from):
@@ -418,8 +422,8 @@ def cap_row(d, y_top, caps, sd_nets):
         bottom_x, bottom_y = x + s * BOTTOM_DX, y - 3.6
         d.via(bottom_x, bottom_y, 3, 5)
         drop(bottom_net, bottom_x, bottom_y)
-    buses = [(net, bus_y[net], *reach[net]) for net in sd_nets if net in reach]
-    return buses, bus_y[sd_nets[-1]] - 0.5, -total / 2, total / 2
+    buses = [(net, bus_y[net], *reach[net]) for net in bus_y if net in reach]
+    return buses, min(bus_y.values()) - 0.5, -total / 2, total / 2
 
 
 def draw_ota(d, pcells, y_top):
@@ -435,7 +439,7 @@ def draw_ota(d, pcells, y_top):
     a = device("pair", "SUMN", ["TAIL", "FOLDN", "TAIL"])
     b = device("pair", "SUMP", ["TAIL", "FOLDP", "TAIL"])
     y = add(device_row(d, pcells, y_top, [dummy("pair"), a, b, b, a, a, b, b, a, dummy("pair")],
-                       ["SUMN", "SUMP"], ["FOLDN", "FOLDP", "TAIL"], tap="n", pmos=True), space=2.4)
+                       ["SUMN", "SUMP"], ["TAIL", "FOLDN", "TAIL", "FOLDP", "TAIL"], tap="n", pmos=True), space=2.4)
 
     # tail (T) and sources (A for MPS1, B for MPS2) as single fingers in a 3 by 7 grid
     grid = ["TTBTATT", ".AT.TB.", "TTBTATT"]
@@ -447,23 +451,23 @@ def draw_ota(d, pcells, y_top):
                 slots.append(hole("source"))
             else:
                 slots.append(device("source", "VBP", ["VDD", drains[code]], mirror=k > 3))
-        y = add(device_row(d, pcells, y, slots, ["VBP"], ["TAIL", "TOPN", "TOPP", "VDD"], tap="n", pmos=True), space=0.6)
+        y = add(device_row(d, pcells, y, slots, ["VBP"], ["VDD", "TOPN", "TAIL", "TOPP", "VDD"], tap="n", pmos=True), space=0.6)
 
     # pmos cascodes
     y = add(device_row(d, pcells, y, [device("pcascode", "VBPC", ["TOPP", "OUTP", "TOPP", "OUTP"]),
                                       device("pcascode", "VBPC", ["TOPN", "OUTN", "TOPN", "OUTN"], mirror=True)],
-                       ["VBPC"], ["TOPP", "TOPN", "OUTP", "OUTN", "VDD"], tap="n", pmos=True))
+                       ["VBPC"], ["TOPP|TOPN", "OUTP|OUTN", "VDD"], tap="n", pmos=True))
 
     # nmos cascodes
     y = add(device_row(d, pcells, y, [device("ncascode", "VBNC", ["FOLDP", "OUTP", "FOLDP", "OUTP"]),
                                       device("ncascode", "VBNC", ["FOLDN", "OUTN", "FOLDN", "OUTN"], mirror=True)],
-                       ["VBNC"], ["FOLDP", "FOLDN", "OUTP", "OUTN", "VSS"], tap="p"))
+                       ["VBNC"], ["FOLDP|FOLDN", "OUTP|OUTN", "VSS"], tap="p"))
 
     # sinks: MS1 (A) and MS2 (B) as ABBA in units of three fingers, the second pair mirrored
     a = device("sink", "CMC", ["VSS", "FOLDN", "VSS", "FOLDN"])
     b = device("sink", "CMC", ["VSS", "FOLDP", "VSS", "FOLDP"])
     y = add(device_row(d, pcells, y, [dummy("sink"), a, b, dict(b, mirror=True), dict(a, mirror=True), dummy("sink")],
-                       ["CMC"], ["FOLDN", "FOLDP", "VSS"], tap="p"))
+                       ["CMC"], ["VSS", "FOLDN", "VSS", "FOLDP", "VSS"], tap="p"))
 
     # CMFB switches
     y = add(device_row(d, pcells, y, [
@@ -471,16 +475,16 @@ def draw_ota(d, pcells, y_top):
         device("nswitch", "PHS", ["OUTP", "CBOTP"]), device("nswitch", "PHS", ["CMC", "CTOPP"]),
         device("nswitch", "PHS", ["CMC", "CTOPN"], mirror=True), device("nswitch", "PHS", ["OUTN", "CBOTN"], mirror=True),
         device("nswitch", "PHR", ["VBN", "CTOPN"], mirror=True), device("nswitch", "PHR", ["VCM", "CBOTN"], mirror=True)],
-        ["PHR", "PHS"], ["CBOTP", "CTOPP", "CBOTN", "CTOPN", "VCM", "VBN", "OUTP", "OUTN", "CMC", "VSS"], tap="p"))
+        ["PHR", "PHS"], ["CBOTP|CBOTN", "CTOPP|CTOPN", "VCM", "VBN", "OUTP|OUTN", "CMC", "VSS"], tap="p"))
     y = add(device_row(d, pcells, y, [
         device("pswitch", "PHRB", ["VCM", "CBOTP"]), device("pswitch", "PHSB", ["OUTP", "CBOTP"]),
         device("pswitch", "PHSB", ["OUTN", "CBOTN"], mirror=True), device("pswitch", "PHRB", ["VCM", "CBOTN"], mirror=True)],
-        ["PHRB", "PHSB"], ["CBOTP", "CBOTN", "VCM", "OUTP", "OUTN", "VDD"], tap="n", pmos=True), space=1.5)
+        ["PHRB", "PHSB"], ["CBOTP|CBOTN", "VCM", "OUTP|OUTN", "VDD"], tap="n", pmos=True), space=1.5)
 
     # CMFB capacitors: sense (CMC to an output) and refresh (two units a side)
     y = add(cap_row(d, y, [("CTOPP", "CBOTP", False), ("CTOPP", "CBOTP", False), ("CMC", "OUTP", False),
                            ("CMC", "OUTN", True), ("CTOPN", "CBOTN", True), ("CTOPN", "CBOTN", True)],
-                    ["CMC", "CTOPP", "CTOPN", "CBOTP", "CBOTN", "OUTP", "OUTN"]))
+                    ["CMC", "CTOPP|CTOPN", "CBOTP|CBOTN", "OUTP|OUTN"]))
     return buses, y
 
 
