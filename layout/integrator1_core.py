@@ -204,24 +204,28 @@ def slot_y(row, slot):
 
 def draw_array(d):
     """The array with its tracks (Metal3, one slot a net in each row) and spines (Metal4) at both
-    sides. Returns {net: spine x} and the spine extents."""
+    sides. Returns {(net, spine x): (lowest, highest track)}."""
     units = unit_map()
-    # Top-plate nets keep apart from bottom-plate nets, with OUTP between them in every row and in
-    # the bank: a top net's coupling to a bottom plate moves charge just as the unit does, and
-    # the input and DAC arrays would no longer match.
-    fixed = {"SUMP": 0, "INTOPP": 1, "DACTOPP": 2, "OUTP": 3, "INBOTP": 4}
-    bank = ["SUMP", "INTOPP", "DACTOPP", "OUTP", "INBOTP"] + [f"DACBOTP{k}" for k in range(7)] + ["VSS"]
-    spine_x = {net: -(65.2 + SPINE_PITCH * index) for index, net in enumerate(bank)}
-    for net, x in list(spine_x.items()):
+    # Screens of VSS keep the top plates of the input and DAC arrays apart from their bottom plates
+    # and from the summing node and the output, in every row and in the bank. A top net's coupling
+    # to a bottom plate moves charge just as a unit does, and a DAC top plate, which floats at the
+    # end of phase 2 and follows its bottom plate, would kick the output through its coupling.
+    fixed = {"SUMP": 0, "OUTP": 1, "INTOPP": 3, "DACTOPP": 4, "INBOTP": 6}
+    bank = ["SUMP", "OUTP", "VSS", "INTOPP", "DACTOPP", "VSS", "INBOTP"] + [f"DACBOTP{k}" for k in range(7)] + ["VSS"]
+    spine_x = {}
+    for index, net in enumerate(bank):
+        spine_x.setdefault(net, []).append(-(65.2 + SPINE_PITCH * index))
+    for net in list(spine_x):
+        spine_x[net] = spine_x[net] + [-x for x in spine_x[net]] if net == "VSS" else spine_x[net]
         if net != "VSS":
-            spine_x[flip(net)] = -x
+            spine_x[flip(net)] = [-x for x in spine_x[net]]
     slots = {}
     for row in range(-ROWS, ROWS + 1):
         dac = sorted(net for (column, r), code in units.items() if r == row and code[0].isdigit() and code.endswith("p")
                      for net in plates(code)[1:])
-        if len(dac) > 4:
+        if len(dac) > 2:
             raise SystemExit(f"row {row} holds {len(dac)} DAC units of one half")
-        for net, slot in list(fixed.items()) + [(net, 5 + k) for k, net in enumerate(dac)]:
+        for net, slot in list(fixed.items()) + [(net, 7 + k) for k, net in enumerate(dac)]:
             slots[(row, net)] = slot
             slots[(-row, flip(net))] = 18 - slot
     for row in range(-ROWS - 1, ROWS + 2):
@@ -249,20 +253,35 @@ def draw_array(d):
             d.square(VIA3, top_x, track, 0.19)
             contacts.setdefault((row, top_net), []).append(top_x)
 
+    # each screen runs as far as both groups beside it do
+    for row in range(-ROWS, ROWS + 1):
+        for side in "PN":
+            s = 1 if side == "P" else -1
+            tops = [s * x for net in (f"INTOP{side}", f"DACTOP{side}") for x in contacts.get((row, net), [])]
+            bottoms = [s * x for (r, net), xs in contacts.items() if r == row and net in (f"INBOT{side}",) + tuple(f"DACBOT{side}{k}" for k in range(7)) for x in xs]
+            if tops:
+                contacts[(row, (s, slots[(row, f"OUT{side}")] + s))] = [s * max(tops)]
+            if tops and bottoms:
+                contacts[(row, (s, slots[(row, f"DACTOP{side}")] + s))] = [s * min(max(tops), max(bottoms))]
+
     extent = {}
     for (row, net), xs in contacts.items():
-        y = slot_y(row, slots[(row, net)])
-        spines = [spine_x[net]] if net != "VSS" else [spine_x["VSS"], -spine_x["VSS"]]
-        if net in ("OUTP", "OUTN"):
-            # the output track runs the whole row as a screen between the two groups of tracks
-            xs = xs + [-spine_x[net]]
+        if isinstance(net, tuple):
+            side, slot = net
+            y, net = slot_y(row, slot), "VSS"
+            spines = [x for x in spine_x["VSS"] if x * side < 0]
+        else:
+            y = slot_y(row, slots[(row, net)])
+            spines = spine_x[net]
+            if net == "VSS":
+                xs = xs + spines
         left, right = min(xs + spines) - 0.2, max(xs + spines) + 0.2
         d.box(METAL3, left, y - TRACK / 2, right, y + TRACK / 2)
         for x in spines:
             d.square(VIA3, x, y, 0.19)
             low, high = extent.get((net, x), (y, y))
             extent[(net, x)] = (min(low, y), max(high, y))
-    return spine_x, extent
+    return extent
 
 
 def flip(net):
@@ -531,30 +550,27 @@ PORTS = ["SUMP", "SUMN", "OUTP", "OUTN", "INTOPP", "INTOPN", "INBOTP", "INBOTN",
 def build():
     pcells = make_pcells()
     d = Drawing("integrator1_core", pcells)
-    for pcell in pcells.values():
-        pass
-    spine_x, extent = draw_array(d)
+    labelled = set()
+    extent = draw_array(d)
 
     # spines of the array; SUMP, OUTP and VSS turn in below the array to their lanes
     lane_x = lanes()
     bottom = -(ROWS + 1) * PITCH_Y - 5.3
     jogs = {"SUMP": bottom - 1.0, "OUTP": bottom - 1.8, "VSS": bottom - 2.6}
     for net in list(jogs):
-        if net != "VSS":
-            jogs[flip(net)] = jogs[net]
-    for (net, x), (low, high) in extent.items():
+        jogs[flip(net)] = jogs[net]
+    for (net, x), (low, high) in sorted(extent.items()):
         if net in jogs:
-            target = lane_x[net][0] if x < 0 or net == "VSS" and len(lane_x[net]) == 1 else lane_x[net][-1]
-            if net == "VSS":
-                target = lane_x["VSS"][0] if x < 0 else lane_x["VSS"][1]
+            target = lane_x[net][0] if x < 0 else lane_x[net][-1]
             y = jogs[net]
             d.box(METAL4, x - SPINE / 2, y - SPINE / 2, x + SPINE / 2, high + 0.2)
             d.box(METAL4, min(x, target) - SPINE / 2, y - SPINE / 2, max(x, target) + SPINE / 2, y + SPINE / 2)
             d.square(VIA3, target, y, 0.19)
         else:
             d.box(METAL4, x - SPINE / 2, min(low - 0.2, high - 0.6), x + SPINE / 2, high + 0.2)
-        if net in PORTS and (net != "VSS" or x < 0):
+        if net in PORTS and net not in labelled:
             d.label(METAL4, net, x, high)
+            labelled.add(net)
 
     buses, _ = draw_ota(d, pcells, bottom - 4.0)
     spans = route(d, buses, lane_x, {net: y for net, y in jogs.items()})
