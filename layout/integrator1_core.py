@@ -54,7 +54,7 @@ ARRAY = [
     "Fp Fp Fn .  Fn Fp Fn Fp Fn Fp Fn Fp Fp",
 ]
 COLUMNS, ROWS = 6, 5
-PITCH_X, PITCH_Y = 8.6, 10.1
+PITCH_X, PITCH_Y = 8.9, 10.1
 SLOT = 0.5
 
 
@@ -172,6 +172,7 @@ def make_pcells():
 
 TRACK = 0.2
 SPINE = 0.3
+BANK = (COLUMNS + 1) * PITCH_X + 4.1 + 0.9   # innermost spine, beside the dummy ring
 SPINE_PITCH = 0.7
 ISLAND_DY = -4.65       # island of the top-plate contact, below the unit centre
 TOP_DX, BOTTOM_DX = -2.0, 1.5
@@ -214,7 +215,7 @@ def draw_array(d):
     bank = ["SUMP", "OUTP", "VSS", "INTOPP", "DACTOPP", "VSS", "INBOTP"] + [f"DACBOTP{k}" for k in range(7)] + ["VSS"]
     spine_x = {}
     for index, net in enumerate(bank):
-        spine_x.setdefault(net, []).append(-(65.2 + SPINE_PITCH * index))
+        spine_x.setdefault(net, []).append(-(BANK + SPINE_PITCH * index))
     for net in list(spine_x):
         spine_x[net] = spine_x[net] + [-x for x in spine_x[net]] if net == "VSS" else spine_x[net]
         if net != "VSS":
@@ -252,6 +253,19 @@ def draw_array(d):
             d.box(METAL4, top_x - 0.15, island_y - s * 0.2, top_x + 0.15, track + s * 0.2)
             d.square(VIA3, top_x, track, 0.19)
             contacts.setdefault((row, top_net), []).append(top_x)
+
+    # Metal5 screens of VSS between the columns: side by side, two bottom plates couple about
+    # 1.2 fF, and a DAC unit between two feedback units of the other half kicked the output at
+    # the end of phase 2
+    top = (ROWS + 1) * PITCH_Y + 4.1
+    for column in range(-COLUMNS - 1, COLUMNS + 1):
+        x = (column + 0.5) * PITCH_X
+        d.box(METAL5, x - 0.1, -top, x + 0.1, top)
+        for row in range(-ROWS - 1, ROWS + 2):
+            y = slot_y(row, 9)
+            d.square(VIA4, x, y, 0.19)
+            d.square(VIA3, x, y, 0.19)
+            d.square(METAL4, x, y, 0.4)
 
     # each screen runs as far as both groups beside it do
     for row in range(-ROWS, ROWS + 1):
