@@ -150,3 +150,31 @@ Series resistors of the bench sources shorted
 'Timestep too small' during the supply ramp
    In precision the maximum time step is T/50, about 1 us, and the 2 us supply ramp was taken in two
    steps. The bench ramp now has a corner every eighth of its length.
+
+Layout of integrator 1
+----------------------
+
+TopMetal1 spacing in the unit array
+   The first drawing had a row pitch of 9.5 um and the kit's deck found 180 errors of TM1.b. The
+   TopMetal1 pad that takes a top plate down to its island came 1.07 um from the TopMetal1 of the
+   unit in the next row, against 1.64 um. The row pitch is 10.1 um now.
+
+CMFB nets joined to the cascode sources
+   The first LVS found 43 nets in the layout against 45 in the schematic. The drawing named the
+   CMFB's refresh capacitor nodes TOPP and TOPN, the names of OTA1's cascode sources, so the script
+   wired them together. The CMFB's own nets are CTOPP, CTOPN, CBOTP and CBOTN in the drawing now.
+
+Settling error of 0.34 % on the first extraction
+   The first extracted core gave 0.336 % at tt in scan, against 0.0048 % on the schematic and a
+   limit of 0.05 %. The error was not in phase 1 at all: V1 settled to the same value in the fast
+   and the slow run. It came from a kick after PH2D fell, which was still 0.35 mV off 3 ns before
+   PH1, where the bench takes the start of the step. When PH2D falls, the DAC bottom plates let go
+   of the references with different charge injection in the two halves (NMOS to VREFN, PMOS to
+   VREFP), and the DAC top plates, floating since PH2 fell, follow them. A second drawing, with OUTP
+   as the screen between the top-plate and the bottom-plate tracks, still gave 0.320 %: its DACTOPP
+   ran beside OUTP in every row and in the bank, 61 fF in all, and carried the difference onto the
+   outputs. VSS screens between the top-plate tracks and their neighbours brought it to 0.029 % at
+   tt and 0.054 % at fast_hot. What was left came from bottom plates side by side: a DAC unit couples about 1.2 fF to
+   each neighbour in its row, and both neighbours of a DAC unit are feedback units of the other
+   half. Metal5 strips of VSS between the columns (pitch 8.6 to 8.9 um) brought it to 0.016 % at tt
+   and 0.020 % at fast_hot.
