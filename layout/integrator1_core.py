@@ -1,11 +1,4 @@
-"""Draws integrator1_core: the unit capacitor array of integrator 1 above OTA1 and its CMFB.
-
-    python3 layout/integrator1_core.py [OUT.gds]
-
-The kit's PCells for the devices come from layout/pcells.py, run by the Python that carries
-KLayout's module ($PYTHON_EXE). Everything else (arrays, taps, wells, wiring and labels) is
-drawn here.
-"""
+"""Layout of integrator1_core (make gds)."""
 
 import json
 import os
@@ -148,10 +141,11 @@ class PCell:
         actives = boxes(ACTIV)
         self.active = (min(b[0] for b in actives), min(b[1] for b in actives), max(b[2] for b in actives), max(b[3] for b in actives)) if actives else None
         self.fingers = boxes(GATPOLY)
-        self.strips = [b for b in boxes(METAL1)]
+        self.strips = boxes(METAL1)
 
 
 def make_pcells():
+    """Each PCell variant, drawn by the kit through KLayout's module and read back."""
     BUILD.mkdir(parents=True, exist_ok=True)
     folder = BUILD / "pcells"
     spec = [{"name": name, "pcell": pcell, "params": params} for name, (pcell, params) in PCELLS.items()]
@@ -183,8 +177,8 @@ def unit_centre(column, row):
 
 
 def draw_unit(d, column, row, turned, dummy):
-    """One unit: the PCell, a TopMetal1 strap from its top plate to an island of Metal5 and a Via4
-    under the island. Returns the island and the bottom-plate contact points (Metal4)."""
+    """One unit: the PCell and a TopMetal1 strap from its top plate down to an island of Metal5
+    beside it. Returns the island's centre, or None for a dummy."""
     x, y = unit_centre(column, row)
     d.place("unit", x - 3.5, y - 3.5)
     s = -1 if turned else 1
@@ -305,8 +299,6 @@ def flip(net):
             if net.upper().startswith(stem + a):
                 return stem + b + net[len(stem) + 1:]
     return net
-
-
 
 
 # Device rows of OTA1 and the CMFB

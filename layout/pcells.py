@@ -1,9 +1,4 @@
-"""Writes each of the kit's PCells named in a JSON list to a GDS file of its own.
-
-Run by the Python that carries KLayout's module (PYTHON_EXE):
-    pcells.py LIST.json FOLDER
-LIST.json holds [{"name": ..., "pcell": "nmos", "params": {"w": "2u", ...}}, ...].
-"""
+"""The kit's PCells named in a JSON list, each to a GDS file of its own (run by PYTHON_EXE)."""
 
 import json
 import os

@@ -1,7 +1,4 @@
-"""Writes a PNG of a GDS file in the kit's layer colours.
-
-    klayout -zz -r layout/snapshot.py -rd gds=IN.gds -rd png=OUT.png [-rd width=900]
-"""
+"""PNG of a GDS file in the kit's layer colours (klayout -zz -r, with -rd gds=, png= and width=)."""
 
 import os
 
