@@ -61,7 +61,8 @@ both speeds.
 | `make test` | what CI runs: the unit tests, the RTL build and `signoff run signoff/junrot.toml` |
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice 45, Icarus Verilog and the IHP SG13G2 kit in `$PDK_ROOT`. The last line of `signoff run` gives the
+ngspice 45, Icarus Verilog and the IHP SG13G2 kit in `$PDK_ROOT`. The layout needs gdstk (`pip install gdstk`)
+and a Python with KLayout's module, named by `PYTHON_EXE`. The last line of `signoff run` gives the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
@@ -173,19 +174,31 @@ The dummies are gates over field oxide, not transistors, so they add nothing to 
 
 ### Checks and extraction
 
+`signoff run signoff/integrator1.toml` judges the drawn core on its own: the kit's KLayout DRC deck
+(antenna and density rules not run), LVS by Magic and netgen against netlist/integrator1_core.sp,
+which carries no estimated wire loads any more, and the settling row on the extracted netlist at
+tt, slow_cold and fast_hot, with integrator 1's switches, integrator 2, the adder and the flash
+around it as schematics. The models configuration lists integrator1_core with the same layout, so
+its loop, settle and start-up runs simulate the extraction too.
+
 | Check | Result |
 |---|---|
-| DRC, the kit's KLayout deck (antennas and density not run) | no violation |
-| LVS, Magic and netgen | 169 devices and 35 ports match |
-| wiring capacitance, Magic (capacitance only) | 3095 fF |
-| settling on the extraction, scan (tt, fast_hot, slow_cold) | see below |
+| DRC | no violation |
+| LVS | 169 devices and 35 ports match |
+| wiring capacitance (Magic, capacitance only) | 3095 fF |
+| planted fault (one input unit typed as a feedback unit in the array map) | caught by LVS |
+
+| Settling error, scan (limit 0.05 %) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| extracted core | 0.0156 % | 0.0155 % | 0.0203 % |
+| schematic core, no wire loads | 0.0048 % | 0.0386 % | 0.0308 % |
 
 Magic extracts every finger as a transistor of its own, so the extracted core holds 70 MOS where
-the schematic has 23, and 201 MIM units, 55 of them dummies. Most of the wiring capacitance is the
-bottom plates and the screens to VSS. Two couplings change the circuit in a way that a bench can
-see. SUMP to OUTP is 234 fF, 5.6 % of Cf1, so a1 comes out near 0.237 instead of 1/4 (the settled
-DAC step of the settle bench falls from 149.8 to 143.7 mV at tt), and each output carries about
-725 fF more than in the schematic.
+the schematic has 23, and 201 MIM units, 55 of them dummies. The loop deck grows from 647 to 694
+MOS and from 2549 to 2752 circuit equations. Most of the wiring capacitance is bottom plates and
+screens to VSS. SUMP to OUTP is 234 fF, 5.6 % of Cf1, so a1 comes out about 4 % below 1/4 (the
+settled DAC step of the settle bench falls from 149.8 to 143.7 mV at tt), and each output carries
+about 725 fF of wiring.
 
 ## Ports
 
