@@ -7,6 +7,7 @@ scale, trtol); fast_reruns and slow_reruns say how many reruns there were.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -54,9 +55,20 @@ def settling_error(fast, slow):
 STEPS = [(1.0, 4), (0.7, 4), (1.0, 7), (0.5, 4), (1.0, 1), (0.35, 4)]
 
 
+# Blocks around the core of integrator 1 that the deck instantiates. The analog configuration hands
+# over the drawn core alone, and the deck takes the schematics of the others as its load; the models
+# configuration hands over all of them.
+AROUND = ["ota1", "sc_cmfb", "bootstrap_switch", "dac_unit", "clock_buffers", "bias", "ota2", "adder",
+          "ladder", "comparator"]
+
+
 def deck(header, netlist, bench=loop.ROOT / "benches" / "settle.sp"):
     """The settle deck with the header and the cells, its relative includes made absolute."""
+    held = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    if "integrator1_core" not in held:
+        raise MeasureError(f"{netlist} holds no integrator1_core")
     lines = ["* junrot settle run", f".include {header}", f".include {netlist}"]
+    lines += [f".include {loop.ROOT / 'netlist' / (name + '.sp')}" for name in AROUND if name not in held]
     return "\n".join(lines + loop.bench_lines(bench)) + "\n"
 
 
@@ -87,9 +99,9 @@ def main():
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     except KeyError as missing:
         sys.exit(f"settle: {missing} is not set; run this through signoff")
-    base = deck(header, netlist)
-    (folder / "run.sp").write_text(base)
     try:
+        base = deck(header, netlist)
+        (folder / "run.sp").write_text(base)
         fast_path, fast_cpu, fast_reruns = run(folder, base, 1)
         slow_path, slow_cpu, slow_reruns = run(folder, base, 8)
         fast = steps(fast_path)

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from junrot.measure import MeasureError
-from junrot.settle import settling_error, steps
+from junrot.settle import deck, settling_error, steps
 
 VDD = 1.2
 
@@ -86,3 +86,22 @@ def test_error_taken_at_the_end_of_integration(tmp_path):
     slow = steps(write_settling(tmp_path / "slow.txt", 8e-6, residue))
     assert [abs(s) for s in slow] == pytest.approx([0.15, 0.15], rel=1e-6)
     assert settling_error(fast, slow) == pytest.approx(0.1, rel=0.05)
+
+
+def test_deck_takes_the_missing_blocks_from_their_schematics(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt integrator1_core A B\n.ends\n.SUBCKT OTA2 A B\n.ends\n")
+    text = deck(tmp_path / "header.spice", netlist)
+    included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert str(netlist) in included
+    assert any(path.endswith("netlist/comparator.sp") for path in included)
+    assert any(path.endswith("netlist/sc_cmfb.sp") for path in included)
+    assert not any(path.endswith("netlist/ota2.sp") for path in included)
+    assert not any(path.endswith("netlist/integrator1_core.sp") for path in included)
+
+
+def test_deck_without_the_core_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota2 A B\n.ends\n")
+    with pytest.raises(MeasureError):
+        deck(tmp_path / "header.spice", netlist)

@@ -177,9 +177,11 @@ The dummies are gates over field oxide, not transistors, so they add nothing to 
 `signoff run signoff/integrator1.toml` judges the drawn core on its own: the kit's KLayout DRC deck
 (antenna and density rules not run), LVS by Magic and netgen against netlist/integrator1_core.sp,
 which carries no estimated wire loads any more, and the settling row on the extracted netlist at
-tt, slow_cold and fast_hot, with integrator 1's switches, integrator 2, the adder and the flash
-around it as schematics. The models configuration lists integrator1_core with the same layout, so
-its loop, settle and start-up runs simulate the extraction too.
+tt, slow_cold and fast_hot. There the settle bench hands over the core alone, and junrot.settle
+takes the blocks around it (integrator 1's switches and DAC units, integrator 2, the adder and the
+flash) from their schematics as its load. The models configuration lists every block, with
+integrator1_core on the same layout, so its loop, settle and start-up runs simulate the extraction
+too.
 
 | Check | Result |
 |---|---|
