@@ -22,7 +22,7 @@ build/dwa.vvp: rtl/dwa.sv
 	iverilog -g2012 -o $@ $<
 
 # the drawn core of integrator 1, always redrawn (a few seconds); the kit's PCells come from the
-# Python that carries KLayout's module (PYTHON_EXE)
+# Python that carries KLayout's module (PYTHON_EXE), or from klayout -zz
 gds:
 	$(PYTHON) layout/integrator1_core.py build/gds/integrator1_core.gds
 

@@ -151,8 +151,12 @@ def make_pcells():
     spec = [{"name": name, "pcell": pcell, "params": params} for name, (pcell, params) in PCELLS.items()]
     listing = BUILD / "pcells.json"
     listing.write_text(json.dumps(spec, indent=1))
-    python = os.environ.get("PYTHON_EXE", "python3")
-    subprocess.run([python, str(ROOT / "layout" / "pcells.py"), str(listing), str(folder)], check=True)
+    script = ROOT / "layout" / "pcells.py"
+    if os.environ.get("PYTHON_EXE"):
+        command = [os.environ["PYTHON_EXE"], str(script), str(listing), str(folder)]
+    else:
+        command = ["klayout", "-zz", "-r", str(script), "-rd", f"listing={listing}", "-rd", f"folder={folder}"]
+    subprocess.run(command, check=True)
     found = {}
     for name in PCELLS:
         library = gdstk.read_gds(str(folder / f"{name}.gds"))

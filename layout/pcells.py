@@ -1,4 +1,4 @@
-"""The kit's PCells named in a JSON list, each to a GDS file of its own (run by PYTHON_EXE)."""
+"""The kit's PCells named in a JSON list, each to a GDS file of its own (PYTHON_EXE or klayout -zz)."""
 
 import json
 import os
@@ -10,13 +10,13 @@ import pya
 KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 
-def main():
-    devices = json.loads(Path(sys.argv[1]).read_text())
-    folder = Path(sys.argv[2])
+def main(listing, folder):
+    devices = json.loads(Path(listing).read_text())
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    technology = pya.Technology.create_technology("sg13g2")
-    technology.load(str(KLAYOUT / "tech" / "sg13g2.lyt"))
+    if not pya.Technology.has_technology("sg13g2"):
+        pya.Technology.create_technology("sg13g2").load(str(KLAYOUT / "tech" / "sg13g2.lyt"))
     sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
     import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
@@ -36,5 +36,8 @@ def main():
         layout.write(str(folder / f"{device['name']}.gds"), options)
 
 
-if __name__ == "__main__":
-    main()
+# klayout -zz -r passes the files as -rd listing=... -rd folder=...
+if "listing" in globals():
+    main(listing, folder)  # noqa: F821
+elif __name__ == "__main__":
+    main(*sys.argv[1:3])

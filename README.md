@@ -62,7 +62,7 @@ both speeds.
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
 ngspice 45, Icarus Verilog and the IHP SG13G2 kit in `$PDK_ROOT`. The layout needs gdstk (`pip install gdstk`)
-and a Python with KLayout's module, named by `PYTHON_EXE`. The last line of `signoff run` gives the
+and KLayout, as a Python with its module named by `PYTHON_EXE` or else as the `klayout` command. The last line of `signoff run` gives the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
@@ -91,8 +91,8 @@ lower trtol, and each rerun repeats a piece.
 The core of integrator 1 (OTA1, its CMFB and the input, DAC and feedback arrays) is drawn by
 layout/integrator1_core.py, a gdstk script, and `make gds` writes build/gds/integrator1_core.gds in
 a few seconds. The kit's PCells for the transistors and the MIM units come from layout/pcells.py,
-which runs under the Python that carries KLayout's module (`PYTHON_EXE`) and writes each PCell
-variant to a GDS file of its own. The wells, taps, wiring and labels are drawn by the script itself.
+which runs under the Python that carries KLayout's module (`PYTHON_EXE`, or `klayout -zz` where that
+is not set) and writes each PCell variant to a GDS file of its own. The wells, taps, wiring and labels are drawn by the script itself.
 The cell is 154.6 um wide and 217.0 um high (33,550 um2). The array sits on top, OTA1 below it and
 the CMFB at the bottom. doc/integrator1_core.png is made from the GDS by layout/snapshot.py
 (`klayout -zz -r layout/snapshot.py -rd gds=build/gds/integrator1_core.gds -rd png=doc/integrator1_core.png -rd width=700`).
