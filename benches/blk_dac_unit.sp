@@ -1,105 +1,154 @@
-* dac_unit block testbench: break-before-make margin and bottom-plate settling at scan speed
+* DAC block testbench: three units on their phase generator, break-before-make and settling at scan speed
 .param scan=1
-.param tscan=3.255u
+.param tclk=3.25521u
+.param edge=2n
+.param t0=100n
 
 Vdd vdd 0 {vdd}
 
-* references and the top plates (VCMI) through 100 Ohm
-Vrefp refpsrc 0 0.9
-Vrefn refnsrc 0 0.3
-Vcmi vcmisrc 0 0.3
-Rrefp refpsrc vrefp 100
-Rrefn refnsrc vrefn 100
-Rcmi vcmisrc vcmi 100
+* references, VCMI and the summing node (held at VCMI here) through 100 Ohm
+Vrefp refp_s 0 0.9
+Vrefn refn_s 0 0.3
+Vcmi cmi_s 0 0.3
+Vsum sum_s 0 0.3
+Rrefp refp_s vrefp 100
+Rrefn refn_s vrefn 100
+Rcmi cmi_s vcmi 100
+Rsum sum_s sum 100
 
-* delayed phases, 2 ns edges through 100 Ohm
-Vph1d ph1dsrc 0 pulse(0 {vdd} 0 2n 2n {tscan/2-tscan/64-2n} {tscan})
-Vph2d ph2dsrc 0 pulse(0 {vdd} {tscan/2} 2n 2n {tscan/2-tscan/64-2n} {tscan})
-Rph1d ph1dsrc ph1d 100
-Rph2d ph2dsrc ph2d 100
+* phases as in the loop, 2 ns edges through 100 Ohm
+Vph1 ph1_s 0 pulse(0 {vdd} {t0} {edge} {edge} {tclk*(1/2-1/32)-edge} {tclk})
+Vph2 ph2_s 0 pulse(0 {vdd} {t0+tclk/2} {edge} {edge} {tclk*(1/2-1/32)-edge} {tclk})
+Vlatch latch_s 0 pulse(0 {vdd} {t0+tclk*(1/2-1/32+1/256)} {edge} {edge}
++ {tclk*(1/2+1/32-1/16-1/256)-edge} {tclk})
+Rph1 ph1_s ph1 100
+Rph2 ph2_s ph2 100
+Rlatch latch_s latch 100
+Xclk ph1 ph2 0 0 latch vdd 0 p1 p1b p2 p2b p1d p2d p2e p3 p3b p4 p4b lat rst scanb vdd 0
++ clock_buffers
 
-* SEL turns with the rising edge of PH2D: together with it in clocks 0 and 1, 1.5 ns
-* after it in clock 3 and 1 ns ahead of it in clock 4
-Vsel selsrc 0 pwl(0 0 {0.5*tscan} 0 {0.5*tscan+2n} {vdd} {1.5*tscan} {vdd} {1.5*tscan+2n} 0
-+ {3.5*tscan+1.5n} 0 {3.5*tscan+3.5n} {vdd} {4.5*tscan-1n} {vdd} {4.5*tscan+1n} 0)
-Rsel selsrc sel 100
+* Selections through 1 ns edges. Unit 0 turns 20 ns into phase 2 and unit 1 90 ns in, the two ends
+* of the DWA's window. Unit 2 turns at times the DWA never uses (in phase 1, and in phase 2 after
+* LATCH has fallen), to show that a misplaced change still breaks before it makes.
+* unit 0: 0 1 0 1 1 0 over clocks 0 to 5
+Vsel0 sel0_s 0 pwl(0 0 {t0+0.5*tclk+20n} 0 {t0+0.5*tclk+21n} {vdd} {t0+1.5*tclk+20n} {vdd}
++ {t0+1.5*tclk+21n} 0 {t0+2.5*tclk+20n} 0 {t0+2.5*tclk+21n} {vdd} {t0+4.5*tclk+20n} {vdd}
++ {t0+4.5*tclk+21n} 0)
+* unit 1: 1 0 0 1 0 1
+Vsel1 sel1_s 0 pwl(0 {vdd} {t0+0.5*tclk+90n} {vdd} {t0+0.5*tclk+91n} 0 {t0+2.5*tclk+90n} 0
++ {t0+2.5*tclk+91n} {vdd} {t0+3.5*tclk+90n} {vdd} {t0+3.5*tclk+91n} 0 {t0+4.5*tclk+90n} 0
++ {t0+4.5*tclk+91n} {vdd})
+* unit 2: turns in the middle of phase 1 of clock 1 and just after LATCH falls in clock 3
+Vsel2 sel2_s 0 pwl(0 0 {t0+1.25*tclk} 0 {t0+1.25*tclk+1n} {vdd} {t0+3.9375*tclk+5n} {vdd}
++ {t0+3.9375*tclk+6n} 0)
+Rsel0 sel0_s sel0 100
+Rsel1 sel1_s sel1 100
+Rsel2 sel2_s sel2 100
 
-Xdut sel ph1d ph2d vrefp vrefn botp botn vdd 0 dac_unit
-XCp vcmi botp cap_cmim w=7u l=7u
-XCn vcmi botn cap_cmim w=7u l=7u
-XCwirep botp 0 cparasitic c=5f
-XCwiren botn 0 cparasitic c=5f
+Xdac0 sel0 p1d p2e vrefp vrefn botp0 botn0 vdd 0 dac_unit
+Xdac1 sel1 p1d p2e vrefp vrefn botp1 botn1 vdd 0 dac_unit
+Xdac2 sel2 p1d p2e vrefp vrefn botp2 botn2 vdd 0 dac_unit
 
-.csparam tscan={tscan}
+* unit capacitors and their top plates as in integrator 1: VCMI in phase 2, summing node in phase 1
+XCp0 topp botp0 cap_cmim w=7u l=7u
+XCp1 topp botp1 cap_cmim w=7u l=7u
+XCp2 topp botp2 cap_cmim w=7u l=7u
+XCn0 topn botn0 cap_cmim w=7u l=7u
+XCn1 topn botn1 cap_cmim w=7u l=7u
+XCn2 topn botn2 cap_cmim w=7u l=7u
+XMtcp topp p2 vcmi 0 sg13_lv_nmos w=2u l=0.13u
+XMtcn topn p2 vcmi 0 sg13_lv_nmos w=2u l=0.13u
+XMtsp topp p1 sum 0 sg13_lv_nmos w=2u l=0.13u
+XMtsn topn p1 sum 0 sg13_lv_nmos w=2u l=0.13u
+XWtopp topp 0 cparasitic c=10f
+XWtopn topn 0 cparasitic c=10f
+XWbp0 botp0 0 cparasitic c=3f
+XWbp1 botp1 0 cparasitic c=3f
+XWbp2 botp2 0 cparasitic c=3f
+XWbn0 botn0 0 cparasitic c=3f
+XWbn1 botn1 0 cparasitic c=3f
+XWbn2 botn2 0 cparasitic c=3f
+
+.csparam tclk={tclk}
+.csparam t0={t0}
 
 .control
 set num_threads=1
-save v(xdut.down) v(xdut.downb) v(xdut.up) v(xdut.upb) v(botp) v(botn)
-tran 0.5n 19.5u
+save v(p1) v(p2) v(topp) v(topn) v(botp0) v(botn0) v(botp1) v(botn1)
++ @n.xdac0.xmpn.nsg13_lv_nmos[ids] @n.xdac0.xmpp.nsg13_lv_pmos[ids]
++ @n.xdac0.xmnn.nsg13_lv_nmos[ids] @n.xdac0.xmnp.nsg13_lv_pmos[ids]
++ @n.xdac1.xmpn.nsg13_lv_nmos[ids] @n.xdac1.xmpp.nsg13_lv_pmos[ids]
++ @n.xdac1.xmnn.nsg13_lv_nmos[ids] @n.xdac1.xmnp.nsg13_lv_pmos[ids]
++ @n.xdac2.xmpn.nsg13_lv_nmos[ids] @n.xdac2.xmpp.nsg13_lv_pmos[ids]
++ @n.xdac2.xmnn.nsg13_lv_nmos[ids] @n.xdac2.xmnp.nsg13_lv_pmos[ids]
+tran 0.1n 19.7u 0 2n
 
-* A switch counts as conducting once its gate is 0.1 V past its reference: NMOS
-* gate above 0.4 V, PMOS gate below 0.8 V.
-let pdown = v(xdut.down) gt 0.4
-let pup = v(xdut.upb) lt 0.8
-let nup = v(xdut.up) gt 0.4
-let ndown = v(xdut.downb) lt 0.8
-let both = (pdown and pup) or (nup and ndown)
-meas tran overlap integ both from=0 to=19.5u
-let overlap_ns = overlap*1e9
-
-* smaller gate drive of the two switches of a half, worst instant
-let drivepdown = v(xdut.down) - 0.3
-let drivepup = 0.9 - v(xdut.upb)
-let drivenup = v(xdut.up) - 0.3
-let drivendown = 0.9 - v(xdut.downb)
-let commonp = 0.5*(drivepdown + drivepup - abs(drivepdown - drivepup))
-let commonn = 0.5*(drivenup + drivendown - abs(drivenup - drivendown))
-meas tran worstp max commonp from=0 to=19.5u
-meas tran worstn max commonn from=0 to=19.5u
-let gate_overlap_mv = 1000*max(worstp, worstn)
-
-* Break-before-make margin: time from the last switch of a half going off to the next
-* one coming on. Only the windows where SEL turns near the rising edge of PH2D are
-* scanned point by point, since an ngspice loop over the whole run takes minutes.
-let n = length(time)
-let margin = 1
-let event = 0
-while event < 4
-  let tevent = (0.5 + event + (event gt 1))*tscan
-  let i = n - mean(time ge (tevent - 5n))*n
-  let last = n - mean(time ge (tevent + 40n))*n
-  let offp = time[i]
-  let offn = time[i]
-  while i < last
-    let j = i + 1
-    if pdown[i] > pdown[j] or pup[i] > pup[j]
-      let offp = time[j]
-    end
-    if nup[i] > nup[j] or ndown[i] > ndown[j]
-      let offn = time[j]
-    end
-    if pdown[i] < pdown[j] or pup[i] < pup[j]
-      let margin = min(margin, time[j] - offp)
-    end
-    if nup[i] < nup[j] or ndown[i] < ndown[j]
-      let margin = min(margin, time[j] - offn)
-    end
-    let i = j
-  end
-  let event = event + 1
+* Charge through both switches of a plate at once: the smaller of the two channel currents,
+* integrated over each clock. A plate that conducts through one switch at a time gives only
+* the leakage of the other.
+let p0n = abs(@n.xdac0.xmpn.nsg13_lv_nmos[ids])
+let p0p = abs(@n.xdac0.xmpp.nsg13_lv_pmos[ids])
+let n0n = abs(@n.xdac0.xmnn.nsg13_lv_nmos[ids])
+let n0p = abs(@n.xdac0.xmnp.nsg13_lv_pmos[ids])
+let p1n = abs(@n.xdac1.xmpn.nsg13_lv_nmos[ids])
+let p1p = abs(@n.xdac1.xmpp.nsg13_lv_pmos[ids])
+let n1n = abs(@n.xdac1.xmnn.nsg13_lv_nmos[ids])
+let n1p = abs(@n.xdac1.xmnp.nsg13_lv_pmos[ids])
+let p2n = abs(@n.xdac2.xmpn.nsg13_lv_nmos[ids])
+let p2p = abs(@n.xdac2.xmpp.nsg13_lv_pmos[ids])
+let n2n = abs(@n.xdac2.xmnn.nsg13_lv_nmos[ids])
+let n2p = abs(@n.xdac2.xmnp.nsg13_lv_pmos[ids])
+let both = (p0n + p0p - abs(p0n - p0p)) / 2
+let both = both + (n0n + n0p - abs(n0n - n0p)) / 2
+let both = both + (p1n + p1p - abs(p1n - p1p)) / 2
+let both = both + (n1n + n1p - abs(n1n - n1p)) / 2
+let both = both + (p2n + p2p - abs(p2n - p2p)) / 2
+let both = both + (n2n + n2p - abs(n2n - n2p)) / 2
+let shoot = 0
+let clock = 0
+while clock < 6
+  let from = t0 + clock * tclk
+  let to = from + tclk
+  meas tran charge integ both from=$&from to=$&to
+  let shoot = max(shoot, charge)
+  let clock = clock + 1
 end
-let margin_ns = margin*1e9
-print overlap_ns gate_overlap_mv margin_ns
+* all six plates in one clock, so the worst plate takes at most this
+let shoot_fc = shoot * 1e15
 
-* settling of both plates at the start of clock 2, P from VREFP to VREFN and N back
-let tstart = 2*tscan
-let tend = 2*tscan + tscan/2 - tscan/64 - 1n
-meas tran tp when v(botp)=0.3001 fall=1 td=$&tstart
-meas tran tn when v(botn)=0.8999 rise=1 td=$&tstart
-meas tran bp find v(botp) at=$&tend
-meas tran bn find v(botn) at=$&tend
-let settle_ns = (max(tp, tn) - tstart)*1e9
-let error_uv = 1e6*max(abs(bp - 0.3), abs(bn - 0.9))
-print settle_ns error_uv
+* plates of units 0 and 1 against their references just before their top plates open
+let settle = 0
+let clock = 1
+while clock < 6
+  let end1 = t0 + clock * tclk + tclk * (1/2 - 1/32) - 1n
+  let end2 = t0 + clock * tclk - tclk / 32 - 1n
+  meas tran p01 find v(botp0) at=$&end1
+  meas tran n01 find v(botn0) at=$&end1
+  meas tran p11 find v(botp1) at=$&end1
+  meas tran n11 find v(botn1) at=$&end1
+  meas tran p02 find v(botp0) at=$&end2
+  meas tran n02 find v(botn0) at=$&end2
+  meas tran p12 find v(botp1) at=$&end2
+  meas tran n12 find v(botn1) at=$&end2
+  let settle = max(settle, min(abs(p01 - 0.9), abs(p01 - 0.3)))
+  let settle = max(settle, min(abs(n01 - 0.9), abs(n01 - 0.3)))
+  let settle = max(settle, min(abs(p11 - 0.9), abs(p11 - 0.3)))
+  let settle = max(settle, min(abs(n11 - 0.9), abs(n11 - 0.3)))
+  let settle = max(settle, min(abs(p02 - 0.9), abs(p02 - 0.3)))
+  let settle = max(settle, min(abs(n02 - 0.9), abs(n02 - 0.3)))
+  let settle = max(settle, min(abs(p12 - 0.9), abs(p12 - 0.3)))
+  let settle = max(settle, min(abs(n12 - 0.9), abs(n12 - 0.3)))
+  let clock = clock + 1
+end
+let settle_uv = settle * 1e6
+
+* top plates never leave the rails while they float between the phases
+meas tran topmin min v(topp) from=$&t0 to=19.7u
+meas tran topmin_n min v(topn) from=$&t0 to=19.7u
+meas tran topmax max v(topp) from=$&t0 to=19.7u
+meas tran topmax_n max v(topn) from=$&t0 to=19.7u
+let top_min_mv = 1000 * min(topmin, topmin_n)
+let top_max_mv = 1000 * max(topmax, topmax_n)
+print shoot_fc settle_uv top_min_mv top_max_mv
 .endc
 .end

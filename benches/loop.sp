@@ -1,35 +1,14 @@
-* junrot loop: the whole modulator for 160 clocks after reset
-* vdd, scan and vdiff come from the header; junrot.loop adds the cells and levels.
-*
-* junrot.loop runs this deck in pieces of a few clocks, each continuing from the state that the
-* one before it saved (resume = 1, from tfrom to tto of the whole run, with the node voltages as
-* .ic lines and the DWA state in its RTL), so that a piece that stops with 'timestep too small'
-* can be run again with other steps, reltol, xtrtol or integration method. A piece starts T/128
-* before a clock, when every phase is low.
+* junrot loop: the whole modulator, one piece of a run
+* junrot.loop runs this deck in a folder that holds the files it includes: circuit.sp (models and
+* cells), piece.sp (the piece's times and the simulator settings) and state.ic (the node voltages
+* that the piece before it ended with).
 
-* looser tolerances than the other benches, to keep a run of 160 clocks affordable and to pass
-* the phase edges where tighter ones stopped with 'timestep too small'
-.options reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e11
-
-.param tclk = {scan > 0.5 ? 3.25521u : 52.0833u}
-.param tramp = 2u
-.param resume = 0
-.param tfrom = 0
-.param tstart = {resume > 0.5 ? tclk / 128 : tramp}
-.param trelease = {resume > 0.5 ? tclk : tstart + 2.5 * tclk - tclk / 64}
-* end of the whole run: 160.5 clocks after the release
-.param tend = {tramp + 163 * tclk}
-.param tto = {tend}
-.param tstep = 1
-.csparam tclk = {tclk}
-.csparam tlen = {tto - tfrom}
-* at most 100 ns a step at precision speed, where 1 us steps stopped more often; tstep scales it
-* down when a piece is run again
-.csparam tmax = {min(tclk / 50, 100n) * tstep}
-
+.include circuit.sp
+.include piece.sp
+.include state.ic
 .include stimulus.sp
 
-Xdut INP INN VREFP VREFN VCM VCMI IBIAS PH1 PH1D PH2 PH2D PH3 PH4 LATCH SCAN RSTN
+Xdut INP INN VREFP VREFN VCM VCMI IBIAS PH1 PH2 PH3 PH4 LATCH SCAN RSTN
 + T0 T1 T2 T3 T4 T5 T6 vdd 0 junrot
 
 * the comparator outputs see the pins of the next stage
@@ -41,14 +20,26 @@ CT4 T4 0 5f
 CT5 T5 0 5f
 CT6 T6 0 5f
 
-
 .control
-* every node, for the state that the next piece starts from
+* every node, for the state that the next piece starts from, and the DAC switches' channel currents
 save all
-* ngspice drops trtol to 1 for the whole circuit once an XSPICE element is present, which
-* doubles the time points; 4 restores most of the default 7
-set xtrtol=4
++ @n.xdut.xint1.xdac0.xmpn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac0.xmpp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac0.xmnn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac0.xmnp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac1.xmpn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac1.xmpp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac1.xmnn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac1.xmnp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac2.xmpn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac2.xmpp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac2.xmnn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac2.xmnp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac3.xmpn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac3.xmpp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac3.xmnn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac3.xmnp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac4.xmpn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac4.xmpp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac4.xmnn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac4.xmnp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac5.xmpn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac5.xmpp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac5.xmnn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac5.xmnp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac6.xmpn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac6.xmpp.nsg13_lv_pmos[ids]
++ @n.xdut.xint1.xdac6.xmnn.nsg13_lv_nmos[ids] @n.xdut.xint1.xdac6.xmnp.nsg13_lv_pmos[ids]
+set xtrtol = $&xtrtol
 tran 1n $&tlen 0 $&tmax
+rusage all
 wrdata codes.txt v(vdd) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 wrdata states.txt v(vdd) v(PH1) v(RSTN) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 wrdata supplies.txt v(vdd) i(Vdd) v(VREFP) i(Vrefp) v(VREFN) i(Vrefn) v(VCM) i(Vcm) v(VCMI) i(Vcmi) v(vddib) i(Vddib)

@@ -1,28 +1,14 @@
 * junrot startup: supply ramp, RSTN released in the third clock, output common modes of both integrators
-* vdd and scan come from the header; junrot.startup adds the cells and levels and runs this deck in
-* pieces as junrot.loop does (see benches/loop.sp).
+* junrot.startup runs this deck in pieces as junrot.loop runs the loop deck, with the same
+* circuit.sp, piece.sp and state.ic.
 
-* the tolerances of the loop bench
-.options reltol=1e-3 vntol=1e-5 abstol=1e-11 rshunt=1e11
-
+.include circuit.sp
+.include piece.sp
+.include state.ic
 .param vdiff = 0
-.param tclk = {scan > 0.5 ? 3.25521u : 52.0833u}
-.param tramp = 2u
-.param resume = 0
-.param tfrom = 0
-.param tstart = {resume > 0.5 ? tclk / 128 : tramp}
-.param trelease = {resume > 0.5 ? tclk : tstart + 2.5 * tclk - tclk / 64}
-* 24 clocks from the end of the supply ramp
-.param tend = {tramp + 24 * tclk}
-.param tto = {tend}
-.param tstep = 1
-.csparam tlen = {tto - tfrom}
-* at most 100 ns a step at precision speed, where 1 us steps stopped more often
-.csparam tmax = {min(tclk / 50, 100n) * tstep}
-
 .include stimulus.sp
 
-Xdut INP INN VREFP VREFN VCM VCMI IBIAS PH1 PH1D PH2 PH2D PH3 PH4 LATCH SCAN RSTN
+Xdut INP INN VREFP VREFN VCM VCMI IBIAS PH1 PH2 PH3 PH4 LATCH SCAN RSTN
 + T0 T1 T2 T3 T4 T5 T6 vdd 0 junrot
 
 * the comparator outputs see the pins of the next stage
@@ -37,9 +23,9 @@ CT6 T6 0 5f
 .control
 * every node, for the state that the next piece starts from
 save all
-* ngspice drops trtol to 1 once an XSPICE element is present; 4 restores most of the default 7
-set xtrtol=4
+set xtrtol = $&xtrtol
 tran 1n $&tlen 0 $&tmax
+rusage all
 wrdata codes.txt v(vdd) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 wrdata commonmode.txt v(vdd) v(PH1) v(PH2) v(VCM) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 write state.raw

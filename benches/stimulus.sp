@@ -1,9 +1,11 @@
 * junrot bench stimulus: supply ramp, references, input, phases and reset
 * needs tclk, tramp, tstart, trelease, vdd, scan, vdiff and resume
 *
-* resume = 0: the supplies ramp from 0 at t = 0 and RSTN is released at trelease.
-* resume = 1: a run that continues a loop run from its saved state, so every supply, reference and
-* RSTN is at its final value from t = 0 and the phases start at tstart.
+* resume = 0: the supplies ramp from 0 at t = 0.
+* resume = 1: a run that continues a loop run from its saved state, so every supply and reference
+* is at its final value from t = 0.
+* The phases of an even clock start at tstart, which may lie before t = 0, and RSTN rises at
+* trelease, or is high from the start when that lies before it.
 * Source nodes end in _s: ngspice folds case, so ph1 and PH1 would be one node and short the
 * series resistor.
 
@@ -31,19 +33,16 @@ Rinn inn_s INN 1k
 
 * phases, 2 ns edges through 100 Ohm
 Vph1 ph1_s 0 pulse(0 {vdd} {tstart} {edge} {edge} {tclk * (1 / 2 - 1 / 32) - edge} {tclk})
-Vph1d ph1d_s 0 pulse(0 {vdd} {tstart} {edge} {edge} {tclk * (1 / 2 - 1 / 64) - edge} {tclk})
 Vph2 ph2_s 0 pulse(0 {vdd} {tstart + tclk / 2} {edge} {edge} {tclk * (1 / 2 - 1 / 32) - edge} {tclk})
-Vph2d ph2d_s 0 pulse(0 {vdd} {tstart + tclk / 2} {edge} {edge} {tclk * (1 / 2 - 1 / 64) - edge} {tclk})
 Vph3 ph3_s 0 pulse(0 {vdd} {tstart} {edge} {edge} {tclk * (1 / 2 - 1 / 32) - edge} {2 * tclk})
 Vph4 ph4_s 0 pulse(0 {vdd} {tstart + tclk} {edge} {edge} {tclk * (1 / 2 - 1 / 32) - edge} {2 * tclk})
 Vlatch latch_s 0 pulse(0 {vdd} {tstart + tclk * (1 / 2 - 1 / 32 + 1 / 256)} {edge} {edge}
 + {tclk * (1 / 2 + 1 / 32 - 1 / 16 - 1 / 256) - edge} {tclk})
-Vrstn rstn_s 0 pwl(0 {resume * vdd} {trelease} {resume * vdd} {trelease + edge} {vdd})
+Vrstn rstn_s 0 pwl(0 {trelease > 0 ? 0 : vdd} {max(trelease, 1p)} {trelease > 0 ? 0 : vdd}
++ {max(trelease, 1p) + edge} {vdd})
 Vscan scan_s 0 pwl(0 {resume * scan * vdd} {tramp} {scan * vdd})
 Rph1 ph1_s PH1 100
-Rph1d ph1d_s PH1D 100
 Rph2 ph2_s PH2 100
-Rph2d ph2d_s PH2D 100
 Rph3 ph3_s PH3 100
 Rph4 ph4_s PH4 100
 Rlatch latch_s LATCH 100

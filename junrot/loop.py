@@ -3,21 +3,19 @@
 Run by signoff as a command bench. It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_VDIFF and SIGNOFF_SCAN and prints the loop figures.
 
-The run of 163 clocks goes in pieces of PIECE clocks. Each piece is one ngspice run of
-benches/loop.sp that ends by writing every node voltage; the next piece starts from those voltages
-as .ic lines and from the DWA pointer and selection that the codes so far give, in
-benches/dwa_resume.sv. A piece starts T/128 before a clock, when every phase is low.
-
-Pieces exist because ngspice cannot recover from one failed Newton iteration in this circuit: the
-PSP devices (OSDI) take their next guess from that iterate, which has gone to NaN, so every shorter
-step fails too and the run stops with 'timestep too small'. A piece that stops so is run again from
-its start with other maximum steps, reltol, xtrtol or integration method (STEPS). The figures
-come from the pieces that ran through; cpu_s counts every ngspice run, failed ones included, and
-reruns says how many there were.
+The run of CLOCKS clocks goes in pieces of PIECE clocks, each one ngspice run of the committed deck
+in a folder of its own. The folder holds the small files that the deck includes: circuit.sp (the
+models and the cells), piece.sp (the piece's times and the simulator settings) and state.ic (the
+node voltages that the piece before it ended with), and the DWA compiled to start from the pointer
+and selection that the codes so far give. A piece starts T/128 before a clock, when every phase is
+low. Every piece runs with the same settings, and a piece that stops ends the run.
 """
 
+import argparse
+import math
 import os
 import resource
+import re
 import shutil
 import subprocess
 import sys
@@ -25,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from junrot import measure
+from junrot import measure, mos, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,75 +31,88 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["integrator1_core", "integrator1", "integrator2", "dwa", "junrot"]
 
 TRAMP = 2e-6
-CLOCKS = 163          # 2.5 clocks of reset, 160.5 after the release
+CLOCKS = 163         # 2.5 clocks of reset, 160.5 after the release
 FIRST = 4            # the first piece ends T/128 before clock 4, after the release
 PIECE = 8            # clocks a piece; even, so that PH3 and PH4 keep their order
-# reruns of a piece that stopped: maximum-step scale, the reltol option (with any other option
-# after it) and xtrtol. Shorter steps alone often stop at the same edge, since the steps there are
-# set by the breakpoints; a new reltol, xtrtol or integration method moves them.
-STEPS = [(1.0, "1e-3", 4), (0.7, "7e-4", 4), (0.5, "2e-3", 4), (0.35, "5e-4", 4),
-         (1.0, "1e-3 method=trap", 4), (1.0, "1e-3", 7), (1.0, "1e-3", 2), (1.0, "1e-3 maxord=1", 4),
-         (1.0, "2e-3 method=trap", 4)]
-XTRTOL = "set xtrtol=4\n"
-RELTOL = ".options reltol=1e-3 "
 UNITS = 7
 
+
+def tclk_of(scan):
+    return 3.25521e-6 if scan > 0.5 else 52.0833e-6
+
+
+# Simulator settings of every piece. xtrtol is the trtol that ngspice uses once an XSPICE element
+# is present, where it would otherwise drop to 1 and double the time points.
+SETTINGS = {
+    0: {"reltol": 1e-3, "vntol": 1e-5, "abstol": 1e-11, "tmax": 1e-6, "xtrtol": 4, "method": "gear", "klu": False},
+    1: {"reltol": 1e-3, "vntol": 1e-5, "abstol": 1e-11, "tmax": 65e-9, "xtrtol": 4, "method": "gear", "klu": False},
+}
+# the settings that a run's codes are checked against
+REFERENCE = {"reltol": 1e-4, "tmax": 100e-9}
+
 # nodes that a source or an XSPICE bridge drives, which take no .ic
-DRIVEN = {"vdd", "refp", "refn", "cm", "cmi", "vddib", "inp_s", "inn_s", "ph1_s", "ph1d_s", "ph2_s",
-          "ph2d_s", "ph3_s", "ph4_s", "latch_s", "rstn_s", "scan_s"}
+DRIVEN = {"vdd", "refp", "refn", "cm", "cmi", "vddib", "inp_s", "inn_s", "ph1_s", "ph2_s",
+          "ph3_s", "ph4_s", "latch_s", "rstn_s", "scan_s"}
+
+# The compiled DWA that d_cosim loads, by a name relative to the folder that ngspice runs in:
+# ngspice folds the strings of a .model line to lower case, so an absolute path with capitals in
+# it (a mktemp folder, say) names a file that does not exist.
+VVP = "dwa.vvp"
+
+# the four switches of DAC unit i: P plate to VREFN and VREFP, N plate to VREFN and VREFP
+SWITCHES = ("xmpn", "xmpp", "xmnn", "xmnp")
+
+
+def switch_vector(unit, switch):
+    """The rawfile's name of a DAC switch's channel current."""
+    kind = "nmos" if switch.endswith("n") else "pmos"
+    return f"i(@n.xdut.xint1.xdac{unit}.{switch}.nsg13_lv_{kind}[ids])"
 
 
 class LoopError(RuntimeError):
     pass
 
 
-def bench_lines(bench):
-    """The lines of a bench deck after its title, with its relative includes made absolute."""
-    bench = Path(bench)
-    lines = []
-    for line in bench.read_text().splitlines()[1:]:
-        fields = line.split()
-        if fields[:1] == [".include"] and not Path(fields[1]).is_absolute():
-            line = f".include {(bench.parent / fields[1]).resolve()}"
-        lines.append(line)
-    return lines
-
-
-# The compiled DWA that d_cosim loads, by a name relative to the folder that ngspice runs in:
-# ngspice folds the strings of a .model line to lower case, so an absolute path with capitals in
-# it (a mktemp folder, say) names a file that does not exist. run_pieces puts the file there.
-VVP = "dwa.vvp"
-
-
-def deck(header, netlist, bench, root=ROOT):
-    lines = ["* junrot loop run", f".include {header}", f".include {netlist}"]
+def circuit(header, netlist, root=ROOT):
+    """circuit.sp: the models, the cells, the levels above them and the compiled DWA."""
+    lines = ["* models and cells of a junrot run", f".include {header}", f".include {netlist}"]
     lines += [f".include {root / 'netlist' / (level + '.sp')}" for level in LEVELS]
     lines.append(f'.model dwa_rtl d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=10n')
-    lines += bench_lines(bench)
     return "\n".join(lines) + "\n"
 
 
-def replace_once(text, settings, source):
-    """text with each key of settings, which must occur exactly once, replaced by its value."""
-    for old, new in settings.items():
-        if text.count(old) != 1:
-            raise LoopError(f"{source}: expected one line '{old}'")
-        text = text.replace(old, new)
-    return text
-
-
-def piece_deck(base, tfrom, tto, tstep, reltol, resume, xtrtol=4):
-    """The deck of one piece: base with its piece parameters set, and its .ic file when resuming."""
-    settings = {RELTOL: f".options reltol={reltol} ",
-                XTRTOL: f"set xtrtol={xtrtol}\n",
-                ".param resume = 0": f".param resume = {1 if resume else 0}",
-                ".param tfrom = 0": f".param tfrom = {tfrom!r}",
-                ".param tto = {tend}": f".param tto = {tto!r}",
-                ".param tstep = 1": f".param tstep = {tstep!r}"}
-    text = replace_once(base, settings, "benches/loop.sp")
+def piece_file(name, begin, end, tclk, settings):
+    """piece.sp: the times of one piece, which covers begin to end of the run, and the simulator
+    settings. tstart is the start of an even clock (PH3 high) relative to the piece's own time 0,
+    and may lie before it; a piece that starts after the supply ramp starts from saved state."""
+    resume = begin >= TRAMP
     if resume:
-        text = text.replace("\n.control\n", "\n.include state.ic\n\n.control\n", 1)
-    return text
+        clock = math.floor((begin + tclk / 128 - TRAMP) / tclk / 2) * 2
+        tstart = TRAMP + clock * tclk - begin
+    elif begin == 0:
+        tstart = TRAMP
+    else:
+        raise LoopError(f"a piece can start at 0 or after the supply ramp, not at {begin:g} s")
+    trelease = TRAMP + 2.5 * tclk - tclk / 64 - begin
+    options = " ".join(f"{key}={settings[key]!r}" for key in ("reltol", "vntol", "abstol"))
+    options += f" method={settings['method']}" + " klu" * bool(settings.get("klu"))
+    lines = [f"* piece {name}, from {begin * 1e6:.4f} us to {end * 1e6:.4f} us of the run",
+             f".param tclk = {tclk!r}",
+             f".param tramp = {TRAMP!r}",
+             f".param resume = {int(resume)}",
+             f".param tstart = {tstart!r}",
+             f".param trelease = {trelease!r}",
+             f".options {options}",
+             f".csparam tlen = {end - begin!r}",
+             f".csparam tmax = {settings['tmax']!r}",
+             f".csparam xtrtol = {settings['xtrtol']!r}"]
+    return "\n".join(lines) + "\n"
+
+
+def describe(settings):
+    words = [f"reltol {settings['reltol']:g}", f"maximum step {settings['tmax'] * 1e9:g} ns",
+             f"xtrtol {settings['xtrtol']}", settings["method"]]
+    return ", ".join(words + ["KLU" if settings.get("klu") else "Sparse 1.3"])
 
 
 def boundaries(tclk, clocks=CLOCKS):
@@ -115,8 +126,8 @@ def boundaries(tclk, clocks=CLOCKS):
     return times
 
 
-def read_raw_last(path):
-    """Names and values of every vector at the last point of an ngspice binary rawfile."""
+def read_raw(path):
+    """Names, kinds and every point of an ngspice binary rawfile, as a (points, vectors) array."""
     with open(path, "rb") as raw:
         head = b""
         while not head.endswith(b"Binary:\n"):
@@ -126,33 +137,90 @@ def read_raw_last(path):
             head += chunk
         offset = raw.tell()
     text = head.decode(errors="replace").splitlines()
-    count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
-    points = int(next(line for line in text if line.startswith("No. Points:")).split(":")[1])
+    try:
+        count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in text if line.startswith("No. Points:")).split(":")[1])
+    except StopIteration:
+        raise LoopError(f"{path}: no variable or point count in the header") from None
     start = text.index("Variables:") + 1
     names, kinds = [], []
     for line in text[start:start + count]:
         fields = line.split()
         names.append(fields[1])
         kinds.append(fields[2])
-    values = np.memmap(path, dtype=np.float64, mode="r", offset=offset, shape=(points, count))[-1]
-    return names, kinds, [float(v) for v in values]
+    if points < 2:
+        raise LoopError(f"{path}: {points} points")
+    values = np.memmap(path, dtype=np.float64, mode="r", offset=offset, shape=(points, count))
+    return names, kinds, values
+
+
+def node_of(name):
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
+def state_nodes(names, kinds):
+    """{node: column} of every circuit node whose voltage a piece hands on to the next."""
+    nodes = {}
+    for column, (name, kind) in enumerate(zip(names, kinds)):
+        node = node_of(name)
+        if kind != "voltage" or "#" in node or node in DRIVEN or node.startswith("@"):
+            continue
+        if node.startswith("xdut.xdwa.s") and node.endswith("_a"):
+            continue
+        nodes[node] = column
+    return nodes
 
 
 def initial_conditions(names, kinds, values):
-    """.ic lines for every circuit node of a saved state."""
+    """.ic lines for every circuit node of a saved state (one row of values)."""
     lines = []
-    for name, kind, value in zip(names, kinds, values):
-        if kind != "voltage":
-            continue
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if "#" in node or node in DRIVEN or node.startswith("xdut.xdwa.s") and node.endswith("_a"):
-            continue
+    for node, column in state_nodes(names, kinds).items():
+        value = float(values[column])
         if not np.isfinite(value):
             raise LoopError(f"saved state holds {value} at node {node}")
         lines.append(f".ic v({node})={value!r}")
     if not lines:
         raise LoopError("saved state holds no node voltage")
     return "\n".join(lines) + "\n"
+
+
+def seam_step(before, after):
+    """Largest change of a node voltage across a seam, and its node. before and after are
+    {node: volts} at the end of one piece and at the first point of the next."""
+    common = sorted(set(before) & set(after))
+    if not common:
+        raise LoopError("no node in common across the seam")
+    node = max(common, key=lambda name: abs(after[name] - before[name]))
+    return abs(after[node] - before[node]), node
+
+
+def both_on_charge(time, first, second, starts):
+    """Charge that passes through two switches at once in each window between consecutive starts:
+    the smaller of the two channel currents, integrated. Returns the largest window's charge."""
+    time = np.asarray(time)
+    through = np.minimum(np.abs(np.asarray(first)), np.abs(np.asarray(second)))
+    worst = 0.0
+    for begin, end in zip(starts, starts[1:]):
+        inside = (time >= begin) & (time <= end)
+        if inside.sum() >= 2:
+            worst = max(worst, float(np.trapezoid(through[inside], time[inside])))
+    return worst
+
+
+PROFILE = {"points": "Accepted timepoints", "rejected": "Rejected timepoints",
+           "iterations": "Transient iterations", "load_s": "Transient load time",
+           "analysis_s": "Total analysis time (seconds)"}
+
+
+def profile(log):
+    """Time points, rejections, Newton iterations and times of the transient, from 'rusage all'."""
+    found = {}
+    for key, label in PROFILE.items():
+        match = re.search(rf"^{re.escape(label)}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise LoopError(f"the ngspice log lacks '{label}'")
+        found[key] = float(match[1])
+    return found
 
 
 def dwa_state(codes):
@@ -179,20 +247,30 @@ def compile_resume(folder, pointer, sel, root=ROOT):
     return vvp
 
 
-def run_ngspice(folder):
-    """Run run.sp in folder; returns CPU seconds and whether it stopped with 'timestep too small'."""
+class Stopped(LoopError):
+    """ngspice gave up on a time step; the rawfile holds the run up to the last accepted point."""
+
+
+def run_ngspice(folder, deck):
+    """Run the committed deck in folder, which holds the files it includes; returns the CPU
+    seconds and the log."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if "Timestep too small" in log:
-        return cpu, False
-    errors = [line for line in log.splitlines() if "error" in line.lower() and "d_cosim" not in line.lower()]
+    stop = re.search(r"timestep too small; time = (\S+)", log, re.I)
+    if stop:
+        failure = Stopped(f"ngspice gave up at {float(stop[1]):.6g} s of the piece; see {folder / 'ngspice.log'}")
+        failure.cpu = cpu
+        raise failure
+    errors = [line for line in log.splitlines() if "error" in line.lower() and "d_cosim" not in line.lower()
+              and not line.startswith(("doAnalyses", "tran simulation"))]
     if result.returncode != 0 or errors:
-        raise LoopError("ngspice failed: " + "; ".join(errors[:5] or [f"exit {result.returncode}"]))
-    return cpu, True
+        raise LoopError("ngspice failed: " + "; ".join(errors[:5] or [f"exit {result.returncode}"])
+                        + f"; see {folder / 'ngspice.log'}")
+    return cpu, log
 
 
 def shift_rows(path, offset, after):
@@ -212,72 +290,135 @@ def shift_rows(path, offset, after):
     return rows
 
 
-def run_pieces(folder, base, tclk, clocks=CLOCKS, files=("codes.txt", "states.txt", "supplies.txt")):
-    """Run the deck base in pieces over `clocks` clocks from the end of the supply ramp; writes
-    the joined wrdata files into folder and returns the CPU seconds and the number of reruns."""
-    times = boundaries(tclk, clocks)
-    outputs = {name: [] for name in files}
-    cpu_total, reruns, state = 0.0, 0, None
-    for index, (tfrom, tto) in enumerate(zip(times[:-1], times[1:])):
-        resume = index > 0
-        done = False
-        for attempt, (tstep, reltol, xtrtol) in enumerate(STEPS):
-            piece = folder / f"piece{index:02d}" / f"try{attempt}"
-            piece.mkdir(parents=True, exist_ok=True)
-            if resume:
-                (piece / "state.ic").write_text(state["ic"])
-                compile_resume(piece, state["pointer"], state["sel"])
-            else:
-                shutil.copyfile(ROOT / "build" / VVP, piece / VVP)
-            (piece / "run.sp").write_text(piece_deck(base, tfrom, tto, tstep, reltol, resume, xtrtol))
-            cpu, done = run_ngspice(piece)
-            cpu_total += cpu
-            if done:
-                break
-            reruns += 1
-            (piece / "state.raw").unlink(missing_ok=True)
-        if not done:
-            raise LoopError(f"piece {index} from {tfrom * 1e6:.3f} us stopped with 'timestep too small' "
-                            f"at every setting of {STEPS}; see {piece / 'ngspice.log'}")
-        for name, rows in outputs.items():
-            path = piece / name
-            if not path.is_file():
-                raise LoopError(f"{path}: missing")
-            last = float(rows[-1].split()[0]) if rows else -1.0
-            rows.extend(shift_rows(path, tfrom, last))
-        for name, rows in outputs.items():
-            (folder / name).write_text("\n".join(rows) + "\n")
-        if tto < times[-1]:
-            names, kinds, values = read_raw_last(piece / "state.raw")
-            time, vectors = measure.read_wrdata(folder / "codes.txt", len(measure.CODE_VECTORS))
-            _, codes, _ = measure.read_codes(time, vectors)
-            pointer, sel = dwa_state(codes)
-            check_selection(names, values, sel)
-            state = {"ic": initial_conditions(names, kinds, values), "pointer": pointer, "sel": sel}
-        (piece / "state.raw").unlink(missing_ok=True)
-    return cpu_total, reruns
-
-
-def check_selection(names, values, sel):
+def check_selection(level, sel):
     """The selection lines at the end of a piece must match the selection that the codes give."""
-    level = dict(zip(names, values))
-    try:
-        vdd = level["v(vdd)"] if "v(vdd)" in level else level["vdd"]
-        lines = [level.get(f"v(xdut.sel{i})", level.get(f"xdut.sel{i}")) for i in range(UNITS)]
-    except KeyError as missing:
-        raise LoopError(f"saved state lacks {missing}") from None
-    if any(line is None for line in lines):
-        raise LoopError("saved state lacks the selection lines xdut.sel0 to xdut.sel6")
+    vdd = level.get("vdd")
+    lines = [level.get(f"xdut.sel{i}") for i in range(UNITS)]
+    if vdd is None or any(line is None for line in lines):
+        raise LoopError("saved state lacks vdd or the selection lines xdut.sel0 to xdut.sel6")
     seen = sum(1 << i for i, line in enumerate(lines) if line > vdd / 2)
     if seen != sel:
         raise LoopError(f"selection lines read {seen:07b} at the end of a piece, the codes give {sel:07b}")
 
 
-def tclk_of(scan):
-    return 3.25521e-6 if scan > 0.5 else 52.0833e-6
+def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
+               files=("codes.txt", "states.txt", "supplies.txt"), dac=True, report=print):
+    """Run the deck in pieces over `clocks` clocks from the end of the supply ramp; writes the joined
+    wrdata files into folder and returns the run's totals: cpu_s, points, rejected, iterations,
+    splits, the largest seam step and the largest charge through both switches of a DAC plate in
+    a clock.
+
+    A piece in which ngspice gives up on a time step is split there: the rest of the piece starts
+    from the last accepted point with the same settings, as a piece starts from the one before it.
+    No time is simulated twice."""
+    times = boundaries(tclk, clocks)
+    outputs = {name: [] for name in files}
+    totals = {"cpu_s": 0.0, "points": 0.0, "rejected": 0.0, "iterations": 0.0, "splits": 0,
+              "seam_mv": 0.0, "dac_both_fc": 0.0}
+    state = None
+    report(f"{len(times) - 1} pieces of up to {PIECE} clocks, {describe(settings)}")
+    for index, (tfrom, tto) in enumerate(zip(times[:-1], times[1:])):
+        begin, part = tfrom, 0
+        while begin < tto:
+            name = f"{index:02d}" + (f"_{part}" if part else "")
+            piece = folder / f"piece{name}"
+            piece.mkdir(parents=True, exist_ok=True)
+            (piece / "circuit.sp").write_text(circuit_text)
+            (piece / "piece.sp").write_text(piece_file(name, begin, tto, tclk, settings))
+            if state:
+                (piece / "state.ic").write_text(state["ic"])
+                compile_resume(piece, state["pointer"], state["sel"])
+            else:
+                (piece / "state.ic").write_text("* the first piece starts from the supply ramp\n")
+                shutil.copyfile(ROOT / "build" / VVP, piece / VVP)
+            stopped = None
+            try:
+                cpu, log = run_ngspice(piece, deck)
+                steps = profile(log)
+            except Stopped as failure:
+                stopped, cpu = failure, failure.cpu
+                steps = profile((piece / "ngspice.log").read_text())
+            names, kinds, values = read_raw(piece / "state.raw")
+            reached = begin + float(values[-1, 0])
+            if stopped is None and reached < tto - (tto - begin) * 1e-5:
+                raise LoopError(f"piece {name} ended at {reached:.9g} s of {tto:.9g} s")
+            if stopped is not None and reached <= begin + tclk / 1000:
+                raise LoopError(f"piece {name} made no progress: {stopped}")
+            for file, rows in outputs.items():
+                path = piece / file
+                if not path.is_file():
+                    raise LoopError(f"{path}: missing")
+                last = float(rows[-1].split()[0]) if rows else -1.0
+                rows.extend(shift_rows(path, begin, last))
+                (folder / file).write_text("\n".join(rows) + "\n")
+            nodes = state_nodes(names, kinds)
+            seam = ""
+            if state:
+                first = {node: float(values[0, column]) for node, column in nodes.items()}
+                step, node = seam_step(state["last"], first)
+                totals["seam_mv"] = max(totals["seam_mv"], step * 1e3)
+                seam = f", seam step {step * 1e3:.3g} mV at {node}"
+            if dac:
+                totals["dac_both_fc"] = max(totals["dac_both_fc"], dac_both(names, values, begin, tclk) * 1e15)
+            span = (reached - begin) / tclk
+            totals["cpu_s"] += cpu
+            for key in ("points", "rejected", "iterations"):
+                totals[key] += steps[key]
+            report(f"piece {name}: {begin * 1e6:.2f} to {reached * 1e6:.2f} us, {cpu:.1f} s of CPU, "
+                   f"{steps['points'] / span:.0f} points, {steps['rejected'] / span:.0f} rejected and "
+                   f"{steps['iterations'] / span:.0f} iterations a clock{seam}")
+            if stopped is not None:
+                totals["splits"] += 1
+                report(f"piece {name}: {stopped}; the piece goes on from {reached * 1e6:.4f} us")
+            if reached < times[-1] * (1 - 1e-9):
+                time, vectors = measure.read_wrdata(folder / "codes.txt", len(measure.CODE_VECTORS))
+                _, codes, _ = measure.read_codes(time, vectors)
+                pointer, sel = dwa_state(codes)
+                if stopped is None:
+                    check_selection({node_of(key): float(values[-1, i]) for i, key in enumerate(names)}, sel)
+                state = {"ic": initial_conditions(names, kinds, values[-1]), "pointer": pointer, "sel": sel,
+                         "last": {node: float(values[-1, column]) for node, column in nodes.items()}}
+            del values
+            (piece / "state.raw").unlink()
+            begin = tto if stopped is None else reached
+            part += 1
+    return totals
 
 
-def main():
+def dac_both(names, values, begin, tclk):
+    """Largest charge through both switches of one DAC plate within a clock of a piece."""
+    column = {name: i for i, name in enumerate(names)}
+    first_clock = TRAMP + math.ceil((begin - TRAMP) / tclk - 1e-9) * tclk - begin if begin else TRAMP
+    end = float(values[-1, 0])
+    starts = [first_clock + k * tclk for k in range(int((end - first_clock) / tclk) + 1)]
+    starts = [0.0] * (first_clock > 0) + starts + [end]
+    worst = 0.0
+    for unit in range(UNITS):
+        for pair in (SWITCHES[:2], SWITCHES[2:]):
+            try:
+                first, second = (values[:, column[switch_vector(unit, switch)]] for switch in pair)
+            except KeyError as missing:
+                raise LoopError(f"the rawfile lacks {missing}") from None
+            worst = max(worst, both_on_charge(values[:, 0], first, second, starts))
+    return worst
+
+
+def mos_count(netlist, root=ROOT):
+    paths = [Path(netlist)] + [root / "netlist" / f"{level}.sp" for level in LEVELS] + [spice.STDCELLS]
+    return mos.count([path.read_text() for path in paths])
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m junrot.loop", description=__doc__.splitlines()[0])
+    parser.add_argument("--clocks", type=int, default=CLOCKS, help="clocks after the ramp, default %(default)s")
+    parser.add_argument("--reference", action="store_true",
+                        help=f"run at reltol {REFERENCE['reltol']:g} with at most "
+                             f"{REFERENCE['tmax'] * 1e9:g} ns a step, the settings the codes are checked against")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(sys.argv[1:] if argv is None else argv)
     env = os.environ
     try:
         folder = Path(env["SIGNOFF_DIR"])
@@ -286,17 +427,29 @@ def main():
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     except KeyError as missing:
         sys.exit(f"loop: {missing} is not set; run this through signoff")
-    tclk = tclk_of(scan)
-    base = deck(header, netlist, ROOT / "benches" / "loop.sp")
-    (folder / "run.sp").write_text(base)
+    settings = dict(SETTINGS[int(scan > 0.5)])
+    if args.reference:
+        settings.update(REFERENCE)
     try:
-        cpu, reruns = run_pieces(folder, base, tclk)
-        figures = measure.measure(folder / "codes.txt", folder / "supplies.txt", vdiff)
+        counts = mos_count(netlist)
+        totals = run_pieces(folder, ROOT / "benches" / "loop.sp", circuit(header, netlist),
+                            tclk_of(scan), settings, args.clocks, report=lambda line: print(line, flush=True))
+        figures = {}
+        if args.clocks >= CLOCKS:
+            figures = measure.measure(folder / "codes.txt", folder / "supplies.txt", vdiff)
         figures.update(measure.state_figures(folder / "states.txt"))
-    except (LoopError, measure.MeasureError, OSError, ValueError) as failure:
+    except (LoopError, mos.NetlistError, measure.MeasureError, OSError, ValueError) as failure:
         sys.exit(f"loop: {failure}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"reruns = {reruns}")
+    clocks = args.clocks
+    print(f"cpu_s = {totals['cpu_s']:.1f}")
+    print(f"cpu_s_clock = {totals['cpu_s'] / clocks:.3f}")
+    print(f"points_clock = {totals['points'] / clocks:.1f}")
+    print(f"rejected_clock = {totals['rejected'] / clocks:.1f}")
+    print(f"iterations_clock = {totals['iterations'] / clocks:.1f}")
+    print(f"seam_mv = {totals['seam_mv']:.4g}")
+    print(f"dac_both_fc = {totals['dac_both_fc']:.4g}")
+    for name, value in counts.items():
+        print(f"mos_{name} = {value}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -1,9 +1,8 @@
 """Settling of integrator 1: full DAC steps at scan speed against the same steps with phases eight times longer.
 
 Run by signoff as a command bench. It runs benches/settle.sp twice, with stretch 1 (fast) and 8
-(slow), each in its own folder; each run writes settle.txt with v(vdd), v(ph1), v(v1p), v(v1n).
-A run that stops with 'timestep too small' is run again with the next setting of STEPS (maximum-step
-scale, trtol); fast_reruns and slow_reruns say how many reruns there were.
+(slow), each in its own folder with the circuit.sp and piece.sp that the deck includes; each run
+writes settle.txt with v(vdd), v(ph1), v(v1p), v(v1n). A run that stops ends the bench.
 """
 
 import os
@@ -50,34 +49,32 @@ def settling_error(fast, slow):
     return max(errors)
 
 
-# reruns of a run that stopped: maximum-step scale and trtol
-STEPS = [(1.0, 4), (0.7, 4), (1.0, 7), (0.5, 4), (1.0, 1), (0.35, 4)]
+# levels above the leaf cells that the deck holds
+LEVELS = ["integrator1_core", "integrator1", "integrator2"]
+# the bench's own tolerances come from the header (reltol 1e-4); trtol 4 instead of the default 7,
+# since the slow run stopped at slow_cold with 'timestep too small' at 7
+OPTIONS = "trtol=4"
 
 
-def deck(header, netlist, bench=loop.ROOT / "benches" / "settle.sp"):
-    """The settle deck with the header and the cells, its relative includes made absolute."""
-    lines = ["* junrot settle run", f".include {header}", f".include {netlist}"]
-    return "\n".join(lines + loop.bench_lines(bench)) + "\n"
+def circuit(header, netlist, root=loop.ROOT):
+    lines = ["* models and cells of a junrot settle run", f".include {header}", f".include {netlist}"]
+    lines += [f".include {root / 'netlist' / (level + '.sp')}" for level in LEVELS]
+    return "\n".join(lines) + "\n"
 
 
-def run(folder, base, stretch):
+def piece_file(stretch):
+    return f"* settle run with phases {stretch} times as long as in scan\n.param stretch = {stretch}\n.options {OPTIONS}\n"
+
+
+def run(folder, header, netlist, stretch):
     """One run of the deck with every phase `stretch` times longer; returns the path of its
-    settle.txt, the CPU seconds and the number of reruns."""
-    cpu_total = 0.0
-    for attempt, (tstep, trtol) in enumerate(STEPS):
-        where = folder / f"stretch{stretch}" / f"try{attempt}"
-        where.mkdir(parents=True, exist_ok=True)
-        text = loop.replace_once(base, {".param stretch = 1": f".param stretch = {stretch}",
-                                        ".param tstep = 1": f".param tstep = {tstep!r}",
-                                        ".options trtol=4": f".options trtol={trtol}"},
-                                 "benches/settle.sp")
-        (where / "run.sp").write_text(text)
-        cpu, done = loop.run_ngspice(where)
-        cpu_total += cpu
-        if done:
-            return where / "settle.txt", cpu_total, attempt
-    raise MeasureError(f"the run with stretch {stretch} stopped with 'timestep too small' at every "
-                       f"setting of {STEPS}; see {where / 'ngspice.log'}")
+    settle.txt and the CPU seconds."""
+    where = folder / f"stretch{stretch}"
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "circuit.sp").write_text(circuit(header, netlist))
+    (where / "piece.sp").write_text(piece_file(stretch))
+    cpu, _ = loop.run_ngspice(where, loop.ROOT / "benches" / "settle.sp")
+    return where / "settle.txt", cpu
 
 
 def main():
@@ -87,19 +84,15 @@ def main():
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     except KeyError as missing:
         sys.exit(f"settle: {missing} is not set; run this through signoff")
-    base = deck(header, netlist)
-    (folder / "run.sp").write_text(base)
     try:
-        fast_path, fast_cpu, fast_reruns = run(folder, base, 1)
-        slow_path, slow_cpu, slow_reruns = run(folder, base, 8)
+        fast_path, fast_cpu = run(folder, header, netlist, 1)
+        slow_path, slow_cpu = run(folder, header, netlist, 8)
         fast = steps(fast_path)
         slow = steps(slow_path)
         error = settling_error(fast, slow)
     except (MeasureError, loop.LoopError, OSError, ValueError) as failure:
         sys.exit(f"settle: {failure}")
     print(f"cpu_s = {fast_cpu + slow_cpu:.1f}")
-    print(f"fast_reruns = {fast_reruns}")
-    print(f"slow_reruns = {slow_reruns}")
     print(f"step_mv = {slow[0] * 1e3:.4g}")
     print(f"error_pct = {error:.4g}")
 

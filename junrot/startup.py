@@ -1,8 +1,8 @@
 """Start-up count: clocks from the end of the supply ramp until both output common modes stay near VCM.
 
-Run by signoff as a command bench: it runs benches/startup.sp for 24 clocks in pieces, as
-junrot.loop runs the loop deck, and counts from commonmode.txt, which holds v(vdd), v(ph1), v(ph2),
-v(vcm), v(v1p), v(v1n), v(v2p), v(v2n).
+Run by signoff as a command bench: it runs benches/startup.sp for CLOCKS clocks in pieces, as
+junrot.loop runs the loop deck and with its settings, and counts from commonmode.txt, which holds
+v(vdd), v(ph1), v(ph2), v(vcm), v(v1p), v(v1n), v(v2p), v(v2n).
 """
 
 import os
@@ -62,11 +62,11 @@ def main():
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     except KeyError as missing:
         sys.exit(f"startup: {missing} is not set; run this through signoff")
-    base = loop.deck(header, netlist, loop.ROOT / "benches" / "startup.sp")
-    (folder / "run.sp").write_text(base)
     try:
-        cpu, reruns = loop.run_pieces(folder, base, loop.tclk_of(scan), CLOCKS,
-                                      ("codes.txt", "commonmode.txt"))
+        totals = loop.run_pieces(folder, loop.ROOT / "benches" / "startup.sp", loop.circuit(header, netlist),
+                                 loop.tclk_of(scan), loop.SETTINGS[int(scan > 0.5)], CLOCKS,
+                                 ("codes.txt", "commonmode.txt"), dac=False,
+                                 report=lambda line: print(line, flush=True))
         time, vectors = read_wrdata(folder / "commonmode.txt", 8)
         try:
             clocks, settled = settle_clocks(time, vectors), 1
@@ -77,8 +77,8 @@ def main():
             print(f"cm_last_mv = {late.worst * 1e3:.3f}")
     except (loop.LoopError, MeasureError, OSError, ValueError) as failure:
         sys.exit(f"startup: {failure}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"reruns = {reruns}")
+    print(f"cpu_s = {totals['cpu_s']:.1f}")
+    print(f"seam_mv = {totals['seam_mv']:.4g}")
     print(f"settled = {settled}")
     print(f"clocks = {clocks}")
 

@@ -1,16 +1,16 @@
 * Junrot top cell: second-order modified feed-forward delta-sigma modulator with a DWA-rotated 7-unit DAC
-.subckt junrot INP INN VREFP VREFN VCM VCMI IBIAS PH1 PH1D PH2 PH2D PH3 PH4 LATCH SCAN RSTN
+.subckt junrot INP INN VREFP VREFN VCM VCMI IBIAS PH1 PH2 PH3 PH4 LATCH SCAN RSTN
 + T0 T1 T2 T3 T4 T5 T6 VDD VSS
 
-Xclk PH1 PH1D PH2 PH2D PH3 PH4 LATCH RSTN SCAN P1 P1B P1D P1DB P2 P2B P2D P2DB P3 P3B P4 P4B
-+ LAT RST RSTB SCANI SCANB VDD VSS clock_buffers
+Xclk PH1 PH2 PH3 PH4 LATCH RSTN SCAN P1 P1B P2 P2B P1D P2D P2E P3 P3B P4 P4B LAT RST SCANB
++ VDD VSS clock_buffers
 
-Xbias IBIAS SCANI SCANB VBP VBPC VBNC VBN VDD VSS bias
+Xbias IBIAS SCAN SCANB VBP VBPC VBNC VBN VDD VSS bias
 
 Xint1 INP INN VREFP VREFN VCM VCMI SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 V1P V1N VBP VBPC VBNC VBN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB VDD VSS integrator1
++ P1 P1B P2 P2B P1D P2D P2E RST RSTN VDD VSS integrator1
 
-Xint2 V1P V1N VCM VCMI V2P V2N VBP VBPC VBNC VBN P1 P1B P2 P2B P3 P3B P4 P4B RST RSTB VDD VSS
+Xint2 V1P V1N VCM VCMI V2P V2N VBP VBPC VBNC VBN P1 P1B P2 P2B P3 P3B P4 P4B RST RSTN VDD VSS
 + integrator2
 
 Xadd INP INN V2P V2N YP YN VCM P1 P1B P2 P2B VDD VSS adder
@@ -27,5 +27,5 @@ Xcmp5 YP YN TAP5 TAP1 LAT T5 VDD VSS comparator
 Xcmp6 YP YN TAP6 TAP0 LAT T6 VDD VSS comparator
 
 * DWA pointer, registered on the rising edge of phase 2
-Xdwa P2 RSTB T0 T1 T2 T3 T4 T5 T6 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 VDD VSS dwa
+Xdwa P2 RSTN T0 T1 T2 T3 T4 T5 T6 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 VDD VSS dwa
 .ends junrot

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from junrot import loop
@@ -46,9 +47,9 @@ def test_shift_rows_moves_every_scale_and_drops_the_repeated_point(tmp_path):
 
 def test_initial_conditions_skip_driven_and_internal_nodes():
     names = ["time", "v(vdd)", "v(xdut.v1p)", "v(n.xdut.xm1.nsg13_lv_nmos#gp)", "i(vdd)",
-             "v(xdut.xdwa.s0_a)", "v(ph1_s)", "v(ph1)"]
-    kinds = ["time", "voltage", "voltage", "voltage", "current", "voltage", "voltage", "voltage"]
-    text = loop.initial_conditions(names, kinds, [0, 1.2, 0.61, 0.3, 1e-6, 1.2, 0.0, 0.0])
+             "v(xdut.xdwa.s0_a)", "v(ph1_s)", "v(ph1)", "i(@n.xdut.xm1.nsg13_lv_nmos[ids])"]
+    kinds = ["time", "voltage", "voltage", "voltage", "current", "voltage", "voltage", "voltage", "current"]
+    text = loop.initial_conditions(names, kinds, [0, 1.2, 0.61, 0.3, 1e-6, 1.2, 0.0, 0.0, 1e-6])
     assert text.splitlines() == [".ic v(xdut.v1p)=0.61", ".ic v(ph1)=0.0"]
 
 
@@ -57,14 +58,68 @@ def test_initial_conditions_refuse_nan():
         loop.initial_conditions(["time", "v(a)"], ["time", "voltage"], [0.0, float("nan")])
 
 
-def test_piece_deck_sets_each_parameter_once():
-    base = (".options reltol=1e-3 vntol=1e-5\n.param resume = 0\n.param tfrom = 0\n"
-            ".param tto = {tend}\n.param tstep = 1\n\n.control\nset xtrtol=4\ntran\n.endc\n")
-    text = loop.piece_deck(base, 1e-6, 2e-6, 0.5, "7e-4", resume=True, xtrtol=7)
-    assert "set xtrtol=7\n" in text
-    assert ".options reltol=7e-4 vntol=1e-5" in text
-    assert ".param resume = 1" in text and ".param tfrom = 1e-06" in text
-    assert ".param tto = 2e-06" in text and ".param tstep = 0.5" in text
-    assert "\n.include state.ic\n\n.control\n" in text
+def test_piece_file_states_each_parameter_once():
+    settings = dict(loop.SETTINGS[1], reltol=7e-4, tmax=50e-9, xtrtol=6)
+    times = loop.boundaries(TCLK)
+    first = loop.piece_file("00", times[0], times[1], TCLK, settings)
+    later = loop.piece_file("02", times[2], times[3], TCLK, settings)
+    for text in (first, later):
+        for name in ("tclk", "tramp", "resume", "tstart", "trelease"):
+            assert sum(line.startswith(f".param {name} =") for line in text.splitlines()) == 1
+        assert ".options reltol=0.0007 " in text
+        assert ".csparam tmax = 5e-08" in text and ".csparam xtrtol = 6" in text
+    assert ".param resume = 0" in first and f".param tstart = {loop.TRAMP!r}" in first
+    assert ".param resume = 1" in later
+    assert f".csparam tlen = {times[3] - times[2]!r}" in later
+    tstart = float(later.split(".param tstart = ")[1].split()[0])
+    assert tstart == pytest.approx(TCLK / 128)
+
+
+def test_a_split_piece_starts_its_phases_from_the_last_even_clock():
+    # a piece that goes on from 0.3 clock after the start of clock 13: its phases began 1.3 clocks
+    # before its own time 0, at clock 12, so that PH3 and PH4 keep their order
+    begin = loop.TRAMP + 13.3 * TCLK
+    text = loop.piece_file("05_1", begin, begin + 5 * TCLK, TCLK, loop.SETTINGS[1])
+    tstart = float(text.split(".param tstart = ")[1].split()[0])
+    assert tstart == pytest.approx(-1.3 * TCLK)
+    trelease = float(text.split(".param trelease = ")[1].split()[0])
+    assert trelease < 0
     with pytest.raises(loop.LoopError):
-        loop.piece_deck(base.replace(".param tfrom = 0\n", ""), 0, 1, 1, "1e-3", resume=False)
+        loop.piece_file("00_1", loop.TRAMP / 2, TCLK, TCLK, loop.SETTINGS[1])
+
+
+def test_seam_step_finds_the_largest_change():
+    before = {"a": 0.5, "b": 0.30, "c": 1.0}
+    after = {"a": 0.5001, "b": 0.2990, "c": 1.0, "d": 7.0}
+    step, node = loop.seam_step(before, after)
+    assert node == "b" and step == pytest.approx(1e-3)
+    step, node = loop.seam_step(after, before)
+    assert node == "b" and step == pytest.approx(1e-3)
+
+
+def test_both_on_takes_the_smaller_current_in_the_worst_window():
+    time = np.linspace(0, 4e-9, 4001)
+    # one switch on all the time; the other overlaps it for 0.5 ns at 10 uA in the first window and
+    # for 1 ns at 20 uA in the second
+    on = np.full_like(time, 1e-3)
+    other = np.where((time > 0.2e-9) & (time < 0.7e-9), -10e-6, 0.0)
+    other = np.where((time > 2.5e-9) & (time < 3.5e-9), 20e-6, other)
+    charge = loop.both_on_charge(time, on, other, [0.0, 2e-9, 4e-9])
+    assert charge == pytest.approx(20e-15, rel=0.01)
+    assert loop.both_on_charge(time, other, on, [0.0, 2e-9, 4e-9]) == pytest.approx(charge)
+
+
+def test_profile_reads_rusage():
+    log = ("Transient iterations = 2254\nAccepted timepoints = 1128\nRejected timepoints = 12\n"
+           "Total analysis time (seconds) = 0.5\nTransient load time = 0.4\n")
+    found = loop.profile(log)
+    assert found["iterations"] == 2254 and found["points"] == 1128 and found["rejected"] == 12
+    with pytest.raises(loop.LoopError):
+        loop.profile(log.replace("Rejected", "Refused"))
+
+
+def test_read_raw_rejects_a_file_without_data(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 0\n")
+    with pytest.raises(loop.LoopError):
+        loop.read_raw(path)
