@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/junrot.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all loop rtl tables test pytest signoff lock clean
+.PHONY: all loop reference rtl tables test pytest signoff lock clean
 
 all: loop
 
@@ -20,6 +20,10 @@ loop: rtl
 	    sleep 1; log=$$(find build/loop -name command.log 2>/dev/null); done; \
 	[ -z "$$log" ] || tail -n +1 -s 2 --pid=$$pid -f $$log; \
 	wait $$pid; status=$$?; cat build/loop.txt; exit $$status
+
+# first twelve clocks at tt at the loop's settings and at tight ones, codes and integrator outputs compared
+reference: rtl
+	$(SIGNOFF) sim $(CONFIG) loop_reference --corner tt --at scan=0,1 --at vdiff=0.45 -j 2 --out build/reference
 
 rtl: build/dwa.vvp
 

@@ -4,7 +4,9 @@ DWA pointer through d_cosim at scan timing
 .param per=3.255u
 
 .include ../netlist/dwa.sp
-.model dwa_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa.vvp"] delay=10n
+* ngspice folds a .model line to lower case, so the compiled DWA is named relative to the run
+* folder and copied there below, before the transient loads it
+.model dwa_rtl d_cosim simulation="ivlng" sim_args=["dwa.vvp"] delay=10n
 
 * supply
 Vdd vdd 0 {vdd}
@@ -86,6 +88,7 @@ Xl6 l6 s6 vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+shell cp $ROOT/build/dwa.vvp dwa.vvp
 save v(vdd) v(clk) v(rstn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6)
 run

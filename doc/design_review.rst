@@ -62,9 +62,11 @@ the design now carries, and the last column names what shows it in this project.
      - A DAC unit's PMOS and NMOS switches change through separate gate paths when the selection changes,
        and a skew shorts VREFP to VREFN for a moment.
      - minor
-     - One non-overlapping driver a unit, fed from PH1D and PH2D and shared by the P and N halves.
-     - the DAC unit's block bench (overlap margin at each corner) and the loop's power figure, which
-       contains the reference current
+     - Each plate's two switches share one gate net, and the band of gate voltage in which both
+       are off (between VREFN + Vtn and VREFP - |Vtp|) makes the break before the make. The units
+       are steered from two lines of one generator, which stay low while the selection changes.
+     - the DAC's block bench (charge through both switches of a plate at once, a row of the
+       project's own at every corner) and the loop's dac_both_fc
    * - 7
      - The plan's blocks came to about 650 MOS against a cap of 600, and a fault aimed at a loop row
        would rerun twelve loops, pushing a two-core CI run past two hours.
@@ -109,3 +111,30 @@ the design now carries, and the last column names what shows it in this project.
        the reset clocks count too, and the CMFB refresh capacitors are twice the sense capacitors
        (Cr = 2 Cs), so each clock removes about two thirds of the common-mode error.
      - startup bench at every corner, both speeds, and the loop bench, which uses the same reset length
+   * - 13
+     - The first cut's loop run took 1760 to 4010 s of CPU against 540 s, with 647 MOS, eight phase
+       edges a clock, a 100 ns maximum step at precision and up to 16 reruns of pieces. A budget of
+       500 MOS and 1 us steps alone still leaves about 17 minutes a run at precision and 20 at scan.
+     - serious
+     - 485 MOS (the DAC 84, the DWA's pins 14, one generator for the DAC and the bottom-plate phases
+       in the clock block), six phase edges a clock, the trapezoidal rule at trtol 7, a 1 us
+       maximum step at precision, Sparse 1.3, and no reruns: a piece that ngspice gives up on goes
+       on from its last accepted point with the same settings.
+     - cpu_s, points, rejected points and Newton iterations a clock, splits and the MOS count, all
+       printed by every loop run
+   * - 14
+     - One break-before-make generator from PH1D and PH2D gives no break to a unit whose selection
+       changes 20 to 90 ns into phase 2 while PH2D is high, and a driver for every unit costs 28 MOS.
+     - serious
+     - The phase-2 enable runs from the fall of LATCH to the rise of PH1, after the selection has
+       changed, and a unit keeps 12 MOS: its steering and its four switches.
+     - blk_dac_unit with changes at both ends of the DWA's window, and the loop's dac_both_fc
+   * - 15
+     - The loop's numerical accuracy was not shown: it ran at reltol 1e-3 while the other benches use
+       1e-4, and a rerun could switch a piece to other settings within one figure.
+     - serious
+     - Every piece runs with the same settings, which the loop prints, and each seam prints its
+       largest node step.
+     - `make reference`, which runs the first twelve clocks at the loop's settings and again at
+       reltol 1e-4, gear, xtrtol 4 and at most 100 ns a step, and compares codes and phase-end
+       integrator outputs

@@ -82,6 +82,22 @@ DAC break-before-make margin of 0 ns at slow_cold
    The feedback of the non-overlapping driver entered its NOR3 at the fast input. It enters at the
    slowest input now, for 0.19 ns of margin.
 
+DAC drivers were 30 % of the loop's device load
+   Each of the seven units had its own break-before-make driver, 28 MOS a unit and 196 of the loop's
+   647, and a unit whose selection changed while PH2D was high could still conduct through both of
+   its switches for the skew of its two steering paths. Now one generator in the clock block makes
+   two lines for all units, P1D (from the rise of P1 to the rise of P2) and P2E (from the fall of
+   LATCH to the rise of P1), and each unit passes one of them to its own gate net by its selection
+   through a transmission gate. Both lines are low while the DWA changes the selection, so no unit
+   follows it there. Each plate's PMOS to VREFP and NMOS to VREFN share one gate net, which breaks
+   before it makes as long as the gate passes between VREFN + Vtn and VREFP - |Vtp| with both
+   devices off. With the gate held at its worst level, the two 0.5 um switches of a plate pass
+   5.5 nA from VREFP to VREFN at tt, 0.03 nA at slow_cold and 121 nA at fast_hot, and the gate
+   crosses that band in tens of picoseconds. A unit is 12 MOS. blk_dac_unit measures the charge
+   that passes through both switches of a plate at once, selection changes at both ends of the
+   DWA's window and at two times the DWA never uses included: 0.84 aC (tt), 0.006 aC (slow_cold)
+   and 17 aC (fast_hot) in the worst clock of six plates, most of it leakage.
+
 Flash thresholds compressed by kickback (open)
    When LATCH rises, each comparator's tail falls by about 0.6 V and its input pairs pull about 7 fC
    from their gates. The adder output and the ladder taps move by different amounts, so the outer
@@ -111,7 +127,8 @@ Every loop run failed in a clone under a folder with capitals in its name
    /tmp/tmp.llm3pp0c46 and, as above, ran on without it; the check of the selection lines at the
    end of each piece caught it. The loop and start-up benches now copy or compile the DWA into the
    folder of each piece and name it there by a relative name. The DWA block bench (benches/blk_dwa.sp)
-   still names it by an absolute path and has the same fault; no row uses it.
+   now does the same: its control section copies the compiled DWA into its run folder before the
+   transient loads it.
 
 Loop run far over its CPU budget
    The first loop deck took about 24 s of CPU a clock, so 160 clocks would take over an hour. Two
@@ -120,6 +137,13 @@ Loop run far over its CPU budget
    most of the default. And every phase edge costs about fifty time points through the kit cells and
    switches, at about 4 ms an iteration for 650 PSP devices. The loop deck runs at reltol 1e-3 instead
    of 1e-4.
+
+   The loop now holds 485 MOS instead of 647 (the DAC 84 instead of 196, the DWA's pins 14 instead of
+   64) and has six phase edges a clock instead of eight, as the bottom-plate phases come from a latch
+   inside. The trapezoidal rule with trtol 7, the default of ngspice without XSPICE, takes 2,880
+   Newton iterations where gear with trtol 4 took 4,741 over the same two scan clocks at tt, and a
+   precision piece took 1,818 iterations a clock with a 1 us maximum step against 2,043 and 2,238
+   with 0.5 and 0.25 us. At reltol 2e-3 a piece stopped within its first clock.
 
 Loop runs stop with 'timestep too small'
    Loop and start-up runs stopped at random points, mostly at phase edges and shortly after the
@@ -132,8 +156,24 @@ Loop runs stop with 'timestep too small'
    without the DWA's XSPICE parts, with KLU or Sparse 1.3, at itl4 100, with a larger gmin, with an
    ideal ladder or ideal reference decoupling all stopped the same way. The loop and start-up
    benches now run in pieces of eight clocks: each piece saves every node voltage, the next starts
-   from them as .ic lines and from the DWA's pointer and selection, and a piece that stops is run
-   again with shorter maximum steps. The node voltages join without a step at the seams.
+   from them as .ic lines and from the DWA's pointer and selection. A piece that stops was first run
+   again with other steps, reltol or integration method, which repeated its work and could mix
+   settings within one figure. The rawfile that ngspice writes after the stop holds every point up
+   to the last accepted one, so a piece that stops now goes on from that point, with the same
+   settings, as a new piece would; nothing is simulated twice, and the seam step is printed. The
+   phase sources of such a piece start before its own time 0 (a negative pulse delay), so a piece
+   can start anywhere after the supply ramp. It still costs an ngspice start and a DWA compile, so
+   every stop is printed and counted (splits). At tt a scan piece stopped at a rise of LATCH and a
+   precision piece at about 1 us after a rise of PH2 and of PH1.
+
+Steps cut by eight in the quiet part of phase 1 (KLU)
+   With `.options klu` a scan piece at tt took 13,208 Newton iterations over two clocks, and its
+   steps in the settled part of phase 1 went 8, 16, 32 ns and back to 8 ns, the cut of a failed
+   Newton iteration, clock after clock. The same piece with a breakpoint 1 ps later at its start
+   ran at the 65 ns maximum step with 4,733 iterations, and with Sparse 1.3 both starts took 4,665
+   to 4,741. itl4 (even at 3 or 100), rshunt and cshunt changed nothing. KLU reuses its pivot order
+   from one factorization to the next, and after some step rejection it settled on one under which
+   large steps fail. The loop, start-up and settle runs use Sparse 1.3.
 
 Settling bench stopped at slow_cold, later at tt
    With the source resistors in place, the slow run of the settling bench stopped with 'timestep

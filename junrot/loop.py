@@ -42,13 +42,16 @@ def tclk_of(scan):
 
 
 # Simulator settings of every piece. xtrtol is the trtol that ngspice uses once an XSPICE element
-# is present, where it would otherwise drop to 1 and double the time points.
+# is present, where it would otherwise drop to 1 and double the time points; 7 is its default
+# without one. The trapezoidal rule takes about 40 % fewer Newton iterations than gear here. KLU
+# stays off: after some step rejections it settled on a factorization under which every time
+# point took two to three times the Newton iterations, where Sparse 1.3 did not.
 SETTINGS = {
-    0: {"reltol": 1e-3, "vntol": 1e-5, "abstol": 1e-11, "tmax": 1e-6, "xtrtol": 4, "method": "gear", "klu": False},
-    1: {"reltol": 1e-3, "vntol": 1e-5, "abstol": 1e-11, "tmax": 65e-9, "xtrtol": 4, "method": "gear", "klu": False},
+    0: {"reltol": 1e-3, "vntol": 1e-5, "abstol": 1e-11, "tmax": 1e-6, "xtrtol": 7, "method": "trap", "klu": False},
+    1: {"reltol": 1e-3, "vntol": 1e-5, "abstol": 1e-11, "tmax": 65e-9, "xtrtol": 7, "method": "trap", "klu": False},
 }
-# the settings that a run's codes are checked against
-REFERENCE = {"reltol": 1e-4, "tmax": 100e-9}
+# the tighter settings that a piece's codes are checked against
+REFERENCE = {"reltol": 1e-4, "tmax": 100e-9, "xtrtol": 4, "method": "gear"}
 
 # nodes that a source or an XSPICE bridge drives, which take no .ic
 DRIVEN = {"vdd", "refp", "refn", "cm", "cmi", "vddib", "inp_s", "inn_s", "ph1_s", "ph2_s",
@@ -260,7 +263,7 @@ def run_ngspice(folder, deck):
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    stop = re.search(r"timestep too small; time = (\S+)", log, re.I)
+    stop = re.search(r"timestep too small; time = ([-+0-9.eE]+)", log, re.I)
     if stop:
         failure = Stopped(f"ngspice gave up at {float(stop[1]):.6g} s of the piece; see {folder / 'ngspice.log'}")
         failure.cpu = cpu
@@ -408,13 +411,51 @@ def mos_count(netlist, root=ROOT):
     return mos.count([path.read_text() for path in paths])
 
 
+def phase_ends(path):
+    """Differential V1 and V2 5 ns before each fall of PH1, from a states.txt."""
+    time, (vdd, ph1, _, v1p, v1n, v2p, v2n) = measure.read_wrdata(path, 7)
+    ends = [edge - 5e-9 for edge in measure.falling_crossings(time, ph1, vdd)]
+    return [(measure.value_at(time, v1p, t) - measure.value_at(time, v1n, t),
+             measure.value_at(time, v2p, t) - measure.value_at(time, v2n, t)) for t in ends]
+
+
+def compare(folder, reference):
+    """Codes and phase-end integrator outputs of a run against a run at the reference settings."""
+    runs = []
+    for where in (folder, reference):
+        time, vectors = measure.read_wrdata(where / "codes.txt", len(measure.CODE_VECTORS))
+        _, codes, _ = measure.read_codes(time, vectors)
+        runs.append((codes, phase_ends(where / "states.txt")))
+    (codes, ends), (reference_codes, reference_ends) = runs
+    count = min(len(codes), len(reference_codes))
+    if count == 0 or len(codes) != len(reference_codes) or len(ends) != len(reference_ends):
+        raise LoopError(f"the runs hold {len(codes)} and {len(reference_codes)} codes, "
+                        f"{len(ends)} and {len(reference_ends)} phase ends")
+    return {"codes_compared": count,
+            "codes_differ": sum(a != b for a, b in zip(codes, reference_codes)),
+            "v1_diff_mv": max(abs(a[0] - b[0]) for a, b in zip(ends, reference_ends)) * 1e3,
+            "v2_diff_mv": max(abs(a[1] - b[1]) for a, b in zip(ends, reference_ends)) * 1e3}
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m junrot.loop", description=__doc__.splitlines()[0])
     parser.add_argument("--clocks", type=int, default=CLOCKS, help="clocks after the ramp, default %(default)s")
     parser.add_argument("--reference", action="store_true",
-                        help=f"run at reltol {REFERENCE['reltol']:g} with at most "
-                             f"{REFERENCE['tmax'] * 1e9:g} ns a step, the settings the codes are checked against")
+                        help=f"run again at reltol {REFERENCE['reltol']:g}, {REFERENCE['method']}, xtrtol "
+                             f"{REFERENCE['xtrtol']} and at most {REFERENCE['tmax'] * 1e9:g} ns a step, and "
+                             f"compare the codes and the integrator outputs of the two runs")
     return parser.parse_args(argv)
+
+
+def report_totals(totals, clocks, prefix=""):
+    print(f"{prefix}cpu_s = {totals['cpu_s']:.1f}")
+    print(f"{prefix}cpu_s_clock = {totals['cpu_s'] / clocks:.3f}")
+    print(f"{prefix}points_clock = {totals['points'] / clocks:.1f}")
+    print(f"{prefix}rejected_clock = {totals['rejected'] / clocks:.1f}")
+    print(f"{prefix}iterations_clock = {totals['iterations'] / clocks:.1f}")
+    print(f"{prefix}splits = {totals['splits']}")
+    print(f"{prefix}seam_mv = {totals['seam_mv']:.4g}")
+    print(f"{prefix}dac_both_fc = {totals['dac_both_fc']:.4g}")
 
 
 def main(argv=None):
@@ -428,26 +469,29 @@ def main(argv=None):
     except KeyError as missing:
         sys.exit(f"loop: {missing} is not set; run this through signoff")
     settings = dict(SETTINGS[int(scan > 0.5)])
-    if args.reference:
-        settings.update(REFERENCE)
+    deck, circuit_text, tclk = ROOT / "benches" / "loop.sp", circuit(header, netlist), tclk_of(scan)
+
+    def show(line):
+        print(line, flush=True)
+
     try:
         counts = mos_count(netlist)
-        totals = run_pieces(folder, ROOT / "benches" / "loop.sp", circuit(header, netlist),
-                            tclk_of(scan), settings, args.clocks, report=lambda line: print(line, flush=True))
+        totals = run_pieces(folder, deck, circuit_text, tclk, settings, args.clocks, report=show)
         figures = {}
         if args.clocks >= CLOCKS:
             figures = measure.measure(folder / "codes.txt", folder / "supplies.txt", vdiff)
         figures.update(measure.state_figures(folder / "states.txt"))
+        if args.reference:
+            tight = dict(settings, **REFERENCE, tmax=min(REFERENCE["tmax"], settings["tmax"]))
+            (folder / "reference").mkdir(exist_ok=True)
+            reference = run_pieces(folder / "reference", deck, circuit_text, tclk, tight, args.clocks,
+                                   report=show)
+            figures.update(compare(folder, folder / "reference"))
     except (LoopError, mos.NetlistError, measure.MeasureError, OSError, ValueError) as failure:
         sys.exit(f"loop: {failure}")
-    clocks = args.clocks
-    print(f"cpu_s = {totals['cpu_s']:.1f}")
-    print(f"cpu_s_clock = {totals['cpu_s'] / clocks:.3f}")
-    print(f"points_clock = {totals['points'] / clocks:.1f}")
-    print(f"rejected_clock = {totals['rejected'] / clocks:.1f}")
-    print(f"iterations_clock = {totals['iterations'] / clocks:.1f}")
-    print(f"seam_mv = {totals['seam_mv']:.4g}")
-    print(f"dac_both_fc = {totals['dac_both_fc']:.4g}")
+    report_totals(totals, args.clocks)
+    if args.reference:
+        report_totals(reference, args.clocks, "reference_")
     for name, value in counts.items():
         print(f"mos_{name} = {value}")
     for name, value in figures.items():

@@ -123,3 +123,41 @@ def test_read_raw_rejects_a_file_without_data(tmp_path):
     path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 0\n")
     with pytest.raises(loop.LoopError):
         loop.read_raw(path)
+
+
+def write_run(folder, counts, v1_offset=0.0):
+    """codes.txt and states.txt of a run with one code a clock of 1 us after a release at 0.5 us."""
+    folder.mkdir()
+    vdd = 1.2
+    codes, states = [], []
+    for step in range(len(counts) * 100 + 100):
+        t = step * 1e-8
+        clock, phase = divmod(t / 1e-6, 1)
+        ph1 = vdd if phase < 0.45 else 0.0
+        ph2 = vdd if 0.5 <= phase < 0.95 else 0.0
+        rstn = vdd if t > 0.5e-6 else 0.0
+        count = counts[min(int(clock), len(counts) - 1)]
+        bits = [vdd if i < count else 0.0 for i in range(7)]
+        v1 = 0.01 * clock + v1_offset
+        codes.append(" ".join(f"{t:.9e} {v:.9e}" for v in [vdd, ph2, rstn] + bits))
+        states.append(" ".join(f"{t:.9e} {v:.9e}" for v in [vdd, ph1, rstn, 0.6 + v1 / 2, 0.6 - v1 / 2, 0.6, 0.6]))
+    (folder / "codes.txt").write_text("\n".join(codes) + "\n")
+    (folder / "states.txt").write_text("\n".join(states) + "\n")
+
+
+def test_compare_counts_differing_codes_and_the_largest_output_change(tmp_path):
+    write_run(tmp_path / "run", [3, 4, 5, 4, 3])
+    write_run(tmp_path / "reference", [3, 4, 6, 4, 3], v1_offset=0.0005)
+    found = loop.compare(tmp_path / "run", tmp_path / "reference")
+    assert found["codes_compared"] == 5 and found["codes_differ"] == 1
+    assert found["v1_diff_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert found["v2_diff_mv"] == pytest.approx(0.0, abs=1e-9)
+    again = loop.compare(tmp_path / "reference", tmp_path / "run")
+    assert again["codes_differ"] == 1 and again["v1_diff_mv"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_compare_refuses_runs_of_different_length(tmp_path):
+    write_run(tmp_path / "run", [3, 4, 5, 4, 3])
+    write_run(tmp_path / "reference", [3, 4, 5])
+    with pytest.raises(loop.LoopError):
+        loop.compare(tmp_path / "run", tmp_path / "reference")

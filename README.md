@@ -92,7 +92,7 @@ lower trtol, and each rerun repeats a piece.
 | VCM | reference | 0.6 V | output common mode of both integrators, adder reset |
 | VCMI | reference | 0.3 V | top-plate level and input common mode of both OTAs |
 | IBIAS | current in | 250 nA | sunk into the bias block from a source tied to VDD |
-| PH1, PH1D, PH2, PH2D, PH3, PH4, LATCH | clock in | 0 / VDD | non-overlapping phases from the host |
+| PH1, PH2, PH3, PH4, LATCH | clock in | 0 / VDD | non-overlapping phases from the host |
 | SCAN | logic in | 0 / VDD | 0 precision, 1 scan (integrator bias four times higher) |
 | RSTN | logic in | 0 / VDD | low clears the DWA pointer and selection and ties both integrators to their rest levels |
 | T[6:0] | logic out | 0 / VDD | comparator decisions, a thermometer code held from one decision to the next |
@@ -103,10 +103,14 @@ following parts of each clock. PH3 and PH4 are PH1 of even and odd clocks.
 | Phase | High from | High until |
 |---|---|---|
 | PH1, PH3/PH4 | 0 | T/2 - T/32 |
-| PH1D | 0 | T/2 - T/64 |
 | LATCH | T/2 - T/32 + T/256 | T - T/16 |
 | PH2 | T/2 | T - T/32 |
-| PH2D | T/2 | T - T/64 |
+
+The bottom-plate phases are made inside from PH1 and PH2 by a NOR latch, so the host supplies no
+delayed phases. The input array's bottom plates change over just after PH1 and PH2 rise, one NOR
+delay apart, and stay on their input while the top plates float between the phases. The DAC's
+bottom plates take their phase-2 reference at the fall of LATCH, after the DWA has changed the
+selection, and their phase-1 reference at the rise of PH1.
 
 RSTN must be held low for two full clocks once the supply, references and IBIAS are up, and is released
 in the third clock between the rise of LATCH and the rise of PH2 (the benches release it at
