@@ -375,10 +375,13 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
                 report(f"piece {name}: {stopped}; the piece goes on from {reached * 1e6:.4f} us")
             if reached < times[-1] * (1 - 1e-9):
                 time, vectors = measure.read_wrdata(folder / "codes.txt", len(measure.CODE_VECTORS))
-                _, codes, _ = measure.read_codes(time, vectors)
-                pointer, sel = dwa_state(codes)
+                edges, codes, _ = measure.read_codes(time, vectors)
+                level = {node_of(key): float(values[-1, i]) for i, key in enumerate(names)}
                 if stopped is None:
-                    check_selection({node_of(key): float(values[-1, i]) for i, key in enumerate(names)}, sel)
+                    pointer, sel = dwa_state(codes)
+                    check_selection(level, sel)
+                else:
+                    pointer, sel = dwa_state(codes[:len(codes) - pending_edge(edges, level, reached)])
                 state = {"ic": initial_conditions(names, kinds, values[-1]), "pointer": pointer, "sel": sel,
                          "last": {node: float(values[-1, column]) for node, column in nodes.items()}}
             del values
@@ -386,6 +389,17 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
             begin = tto if stopped is None else reached
             part += 1
     return totals
+
+
+def pending_edge(edges, level, reached):
+    """1 when the DWA of a piece that goes on from `reached` will see the last PH2 edge of the codes
+    again: P2 is still high there, which its input bridge takes for a rising edge at the start, or
+    the pin has just risen and P2 will follow. 0 otherwise."""
+    if "vdd" not in level or "xdut.p2" not in level:
+        raise LoopError("saved state lacks vdd or xdut.p2")
+    if not edges:
+        return 0
+    return int(level["xdut.p2"] > level["vdd"] / 2 or reached - edges[-1] < 2e-9)
 
 
 def dac_both(names, values, begin, tclk):
@@ -482,7 +496,8 @@ def main(argv=None):
             figures = measure.measure(folder / "codes.txt", folder / "supplies.txt", vdiff)
         figures.update(measure.state_figures(folder / "states.txt"))
         if args.reference:
-            tight = dict(settings, **REFERENCE, tmax=min(REFERENCE["tmax"], settings["tmax"]))
+            tight = dict(settings, **REFERENCE)
+            tight["tmax"] = min(REFERENCE["tmax"], settings["tmax"])
             (folder / "reference").mkdir(exist_ok=True)
             reference = run_pieces(folder / "reference", deck, circuit_text, tclk, tight, args.clocks,
                                    report=show)

@@ -161,3 +161,13 @@ def test_compare_refuses_runs_of_different_length(tmp_path):
     write_run(tmp_path / "reference", [3, 4, 5])
     with pytest.raises(loop.LoopError):
         loop.compare(tmp_path / "run", tmp_path / "reference")
+
+
+def test_a_piece_that_goes_on_in_phase_2_hands_the_dwa_the_state_before_the_last_edge():
+    edges = [1e-6, 2e-6, 3e-6]
+    assert loop.pending_edge(edges, {"vdd": 1.2, "xdut.p2": 1.2}, 3.5e-6) == 1
+    assert loop.pending_edge(edges, {"vdd": 1.2, "xdut.p2": 0.0}, 3.9e-6) == 0
+    assert loop.pending_edge(edges, {"vdd": 1.2, "xdut.p2": 0.1}, 3e-6 + 0.2e-9) == 1
+    assert loop.pending_edge([], {"vdd": 1.2, "xdut.p2": 1.2}, 0.5e-6) == 0
+    with pytest.raises(loop.LoopError):
+        loop.pending_edge(edges, {"vdd": 1.2}, 3.5e-6)
