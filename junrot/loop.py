@@ -237,11 +237,12 @@ def dwa_state(codes):
     return pointer, sel
 
 
-def compile_resume(folder, pointer, sel, root=ROOT):
+def compile_resume(folder, pointer, sel, ph2_high=False, root=ROOT):
     """Compile benches/dwa_resume.sv, the DWA starting from pointer and sel, into folder/VVP."""
     vvp = folder / VVP
     result = subprocess.run(["iverilog", "-g2012", "-s", "dwa_resume",
                              "-P", f"dwa_resume.POINTER={pointer}", "-P", f"dwa_resume.SEL={sel}",
+                             "-P", f"dwa_resume.PH2_HIGH={int(ph2_high)}",
                              "-o", str(vvp), str(root / "rtl" / "dwa.sv"),
                              str(root / "benches" / "dwa_resume.sv")],
                             capture_output=True, text=True)
@@ -330,7 +331,7 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
             (piece / "piece.sp").write_text(piece_file(name, begin, tto, tclk, settings))
             if state:
                 (piece / "state.ic").write_text(state["ic"])
-                compile_resume(piece, state["pointer"], state["sel"])
+                compile_resume(piece, state["pointer"], state["sel"], state["ph2_high"])
             else:
                 (piece / "state.ic").write_text("* the first piece starts from the supply ramp\n")
                 shutil.copyfile(ROOT / "build" / VVP, piece / VVP)
@@ -380,9 +381,11 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
                 if stopped is None:
                     pointer, sel = dwa_state(codes)
                     check_selection(level, sel)
+                    high = False
                 else:
-                    pointer, sel = dwa_state(codes[:len(codes) - pending_edge(edges, level, reached)])
+                    pointer, sel, high = resume_state(edges, codes, level, reached)
                 state = {"ic": initial_conditions(names, kinds, values[-1]), "pointer": pointer, "sel": sel,
+                         "ph2_high": high,
                          "last": {node: float(values[-1, column]) for node, column in nodes.items()}}
             del values
             (piece / "state.raw").unlink()
@@ -391,15 +394,15 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
     return totals
 
 
-def pending_edge(edges, level, reached):
-    """1 when the DWA of a piece that goes on from `reached` will see the last PH2 edge of the codes
-    again: P2 is still high there, which its input bridge takes for a rising edge at the start, or
-    the pin has just risen and P2 will follow. 0 otherwise."""
+def resume_state(edges, codes, level, reached):
+    """Pointer, selection and PH2 level that the DWA of a piece going on from `reached` starts with.
+    A PH2 edge whose pin has just risen while P2 has not is left to the register to take."""
     if "vdd" not in level or "xdut.p2" not in level:
         raise LoopError("saved state lacks vdd or xdut.p2")
-    if not edges:
-        return 0
-    return int(level["xdut.p2"] > level["vdd"] / 2 or reached - edges[-1] < 2e-9)
+    high = level["xdut.p2"] > level["vdd"] / 2
+    pending = bool(edges) and not high and reached - edges[-1] < 2e-9
+    pointer, sel = dwa_state(codes[:len(codes) - pending])
+    return pointer, sel, high
 
 
 def dac_both(names, values, begin, tclk):

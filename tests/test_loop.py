@@ -163,11 +163,16 @@ def test_compare_refuses_runs_of_different_length(tmp_path):
         loop.compare(tmp_path / "run", tmp_path / "reference")
 
 
-def test_a_piece_that_goes_on_in_phase_2_hands_the_dwa_the_state_before_the_last_edge():
+def test_a_piece_that_goes_on_leaves_only_a_pending_edge_to_the_register():
+    codes = [[1, 1, 1, 0, 0, 0, 0], [1, 1, 0, 0, 0, 0, 0], [1, 1, 1, 1, 0, 0, 0]]
     edges = [1e-6, 2e-6, 3e-6]
-    assert loop.pending_edge(edges, {"vdd": 1.2, "xdut.p2": 1.2}, 3.5e-6) == 1
-    assert loop.pending_edge(edges, {"vdd": 1.2, "xdut.p2": 0.0}, 3.9e-6) == 0
-    assert loop.pending_edge(edges, {"vdd": 1.2, "xdut.p2": 0.1}, 3e-6 + 0.2e-9) == 1
-    assert loop.pending_edge([], {"vdd": 1.2, "xdut.p2": 1.2}, 0.5e-6) == 0
+    every = loop.dwa_state(codes)
+    # P2 high: the register took the last edge, and its wrapper ignores the bridge's first rise
+    assert loop.resume_state(edges, codes, {"vdd": 1.2, "xdut.p2": 1.2}, 3.5e-6) == every + (True,)
+    assert loop.resume_state(edges, codes, {"vdd": 1.2, "xdut.p2": 0.0}, 3.9e-6) == every + (False,)
+    # the pin has risen, P2 not yet: the register will take that edge after the start
+    assert loop.resume_state(edges, codes, {"vdd": 1.2, "xdut.p2": 0.1}, 3e-6 + 0.2e-9) == \
+        loop.dwa_state(codes[:2]) + (False,)
+    assert loop.resume_state([], [], {"vdd": 1.2, "xdut.p2": 1.2}, 0.5e-6) == (0, 0, True)
     with pytest.raises(loop.LoopError):
-        loop.pending_edge(edges, {"vdd": 1.2}, 3.5e-6)
+        loop.resume_state(edges, codes, {"vdd": 1.2}, 3.5e-6)
