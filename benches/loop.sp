@@ -42,6 +42,7 @@ tran 1n $&tlen 0 $&tmax
 rusage all
 wrdata codes.txt v(vdd) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 wrdata states.txt v(vdd) v(PH1) v(RSTN) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+wrdata flash.txt v(vdd) v(LATCH) v(xdut.yp) v(xdut.yn) v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6)
 wrdata supplies.txt v(vdd) i(Vdd) v(VREFP) i(Vrefp) v(VREFN) i(Vrefn) v(VCM) i(Vcm) v(VCMI) i(Vcmi) v(vddib) i(Vddib)
 write state.raw
 .endc

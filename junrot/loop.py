@@ -43,11 +43,13 @@ def tclk_of(scan):
 
 # Simulator settings of every piece. xtrtol is the trtol that ngspice uses once an XSPICE element
 # is present, where it would otherwise drop to 1 and double the time points; 7 is its default
-# without one. The trapezoidal rule takes about 40 % fewer Newton iterations than gear here. KLU
-# stays off: after some step rejections it settled on a factorization under which every time
-# point took two to three times the Newton iterations, where Sparse 1.3 did not.
+# without one. In scan the trapezoidal rule takes about 40 % fewer Newton iterations than gear and
+# gives the reference's codes; at the 1 us steps of precision it rang by half a millivolt on V1,
+# where gear kept V1 within microvolts of the reference. KLU stays off: after some step rejections
+# it settled on a factorization under which every time point took two to three times the Newton
+# iterations, where Sparse 1.3 did not.
 SETTINGS = {
-    0: {"reltol": 1e-3, "vntol": 1e-5, "abstol": 1e-11, "tmax": 1e-6, "xtrtol": 7, "method": "trap", "klu": False},
+    0: {"reltol": 1e-3, "vntol": 1e-5, "abstol": 1e-11, "tmax": 1e-6, "xtrtol": 7, "method": "gear", "klu": False},
     1: {"reltol": 1e-3, "vntol": 1e-5, "abstol": 1e-11, "tmax": 65e-9, "xtrtol": 7, "method": "trap", "klu": False},
 }
 # the tighter settings that a piece's codes are checked against
@@ -306,7 +308,7 @@ def check_selection(level, sel):
 
 
 def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
-               files=("codes.txt", "states.txt", "supplies.txt"), dac=True, report=print):
+               files=("codes.txt", "states.txt", "supplies.txt", "flash.txt"), dac=True, report=print):
     """Run the deck in pieces over `clocks` clocks from the end of the supply ramp; writes the joined
     wrdata files into folder and returns the run's totals: cpu_s, points, rejected, iterations,
     splits, the largest seam step and the largest charge through both switches of a DAC plate in
@@ -436,20 +438,46 @@ def phase_ends(path):
              measure.value_at(time, v2p, t) - measure.value_at(time, v2n, t)) for t in ends]
 
 
+def decision_margins(path):
+    """For each rise of LATCH, its time and the comparator input (YP - YN) less each comparator's
+    threshold (TAPk - TAP(6-k)) 2 ns before it, in volts, T0 first."""
+    time, (vdd, latch, yp, yn, *taps) = measure.read_wrdata(path, 11)
+    found = []
+    for edge in measure.rising_crossings(time, latch, vdd):
+        t = edge - 2e-9
+        y = measure.value_at(time, yp, t) - measure.value_at(time, yn, t)
+        levels = [measure.value_at(time, tap, t) for tap in taps]
+        found.append((edge, [y - (levels[k] - levels[6 - k]) for k in range(7)]))
+    return found
+
+
 def compare(folder, reference):
     """Codes and phase-end integrator outputs of a run against a run at the reference settings."""
     runs = []
     for where in (folder, reference):
         time, vectors = measure.read_wrdata(where / "codes.txt", len(measure.CODE_VECTORS))
-        _, codes, _ = measure.read_codes(time, vectors)
-        runs.append((codes, phase_ends(where / "states.txt")))
-    (codes, ends), (reference_codes, reference_ends) = runs
+        edges, codes, _ = measure.read_codes(time, vectors)
+        runs.append((edges, codes, phase_ends(where / "states.txt")))
+    (_, codes, ends), (reference_edges, reference_codes, reference_ends) = runs
     count = min(len(codes), len(reference_codes))
     if count == 0 or len(codes) != len(reference_codes) or len(ends) != len(reference_ends):
         raise LoopError(f"the runs hold {len(codes)} and {len(reference_codes)} codes, "
                         f"{len(ends)} and {len(reference_ends)} phase ends")
-    return {"codes_compared": count,
-            "codes_differ": sum(a != b for a, b in zip(codes, reference_codes)),
+    differ = [i for i, (a, b) in enumerate(zip(codes, reference_codes)) if a != b]
+    found = {}
+    if differ:
+        # the first code that differs, and how far the reference's comparator inputs lay from the
+        # thresholds of the comparators that decided differently
+        first = differ[0]
+        decisions = [margins for edge, margins in decision_margins(reference / "flash.txt")
+                     if edge < reference_edges[first]]
+        if not decisions:
+            raise LoopError(f"no rise of LATCH before code {first} of {reference}")
+        lines = [k for k in range(7) if codes[first][k] != reference_codes[first][k]]
+        found["first_differ"] = first
+        found["first_differ_margin_mv"] = min(abs(decisions[-1][k]) for k in lines) * 1e3
+    return {**found, "codes_compared": count,
+            "codes_differ": len(differ),
             "v1_diff_mv": max(abs(a[0] - b[0]) for a, b in zip(ends, reference_ends)) * 1e3,
             "v2_diff_mv": max(abs(a[1] - b[1]) for a, b in zip(ends, reference_ends)) * 1e3}
 
@@ -461,7 +489,22 @@ def arguments(argv):
                         help=f"run again at reltol {REFERENCE['reltol']:g}, {REFERENCE['method']}, xtrtol "
                              f"{REFERENCE['xtrtol']} and at most {REFERENCE['tmax'] * 1e9:g} ns a step, and "
                              f"compare the codes and the integrator outputs of the two runs")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="change one of the settings, for a study of their cost (" + ", ".join(SETTINGS[0]) + ")")
     return parser.parse_args(argv)
+
+
+def changed(settings, pairs):
+    """settings with the NAME=VALUE pairs of --set applied; numbers stay numbers."""
+    settings = dict(settings)
+    for pair in pairs:
+        name, _, value = pair.partition("=")
+        if name not in settings or not value:
+            raise LoopError(f"--set {pair}: expected one of {', '.join(settings)} with a value")
+        kind = type(settings[name])
+        settings[name] = value.lower() in ("1", "true", "yes") if kind is bool else kind(value) \
+            if kind is not float else float(value)
+    return settings
 
 
 def report_totals(totals, clocks, prefix=""):
@@ -485,7 +528,10 @@ def main(argv=None):
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     except KeyError as missing:
         sys.exit(f"loop: {missing} is not set; run this through signoff")
-    settings = dict(SETTINGS[int(scan > 0.5)])
+    try:
+        settings = changed(SETTINGS[int(scan > 0.5)], args.set)
+    except (LoopError, ValueError) as failure:
+        sys.exit(f"loop: {failure}")
     deck, circuit_text, tclk = ROOT / "benches" / "loop.sp", circuit(header, netlist), tclk_of(scan)
 
     def show(line):

@@ -129,7 +129,7 @@ def write_run(folder, counts, v1_offset=0.0):
     """codes.txt and states.txt of a run with one code a clock of 1 us after a release at 0.5 us."""
     folder.mkdir()
     vdd = 1.2
-    codes, states = [], []
+    codes, states, flash = [], [], []
     for step in range(len(counts) * 100 + 100):
         t = step * 1e-8
         clock, phase = divmod(t / 1e-6, 1)
@@ -141,7 +141,12 @@ def write_run(folder, counts, v1_offset=0.0):
         v1 = 0.01 * clock + v1_offset
         codes.append(" ".join(f"{t:.9e} {v:.9e}" for v in [vdd, ph2, rstn] + bits))
         states.append(" ".join(f"{t:.9e} {v:.9e}" for v in [vdd, ph1, rstn, 0.6 + v1 / 2, 0.6 - v1 / 2, 0.6, 0.6]))
+        # LATCH from 0.47 to 0.9 of a clock; Y 3 mV above comparator 5's threshold of 0.1 V
+        latch = vdd if 0.47 <= phase < 0.9 else 0.0
+        taps = [0.6 + 0.05 * (k - 3) for k in range(7)]
+        flash.append(" ".join(f"{t:.9e} {v:.9e}" for v in [vdd, latch, 0.6 + 0.0515, 0.6 - 0.0515] + taps))
     (folder / "codes.txt").write_text("\n".join(codes) + "\n")
+    (folder / "flash.txt").write_text("\n".join(flash) + "\n")
     (folder / "states.txt").write_text("\n".join(states) + "\n")
 
 
@@ -150,6 +155,9 @@ def test_compare_counts_differing_codes_and_the_largest_output_change(tmp_path):
     write_run(tmp_path / "reference", [3, 4, 6, 4, 3], v1_offset=0.0005)
     found = loop.compare(tmp_path / "run", tmp_path / "reference")
     assert found["codes_compared"] == 5 and found["codes_differ"] == 1
+    # the second code differs in T5, whose threshold is TAP5 - TAP1 = 0.2 V against 0.103 V
+    assert found["first_differ"] == 1
+    assert found["first_differ_margin_mv"] == pytest.approx(97, abs=0.01)
     assert found["v1_diff_mv"] == pytest.approx(0.5, rel=1e-3)
     assert found["v2_diff_mv"] == pytest.approx(0.0, abs=1e-9)
     again = loop.compare(tmp_path / "reference", tmp_path / "run")
@@ -176,3 +184,12 @@ def test_a_piece_that_goes_on_leaves_only_a_pending_edge_to_the_register():
     assert loop.resume_state([], [], {"vdd": 1.2, "xdut.p2": 1.2}, 0.5e-6) == (0, 0, True)
     with pytest.raises(loop.LoopError):
         loop.resume_state(edges, codes, {"vdd": 1.2}, 3.5e-6)
+
+
+def test_set_changes_one_setting_and_keeps_its_type():
+    settings = loop.changed(loop.SETTINGS[0], ["method=trap", "tmax=2.5e-7", "xtrtol=4", "klu=1"])
+    assert settings["method"] == "trap" and settings["tmax"] == 2.5e-7
+    assert settings["xtrtol"] == 4 and settings["klu"] is True
+    assert loop.SETTINGS[0]["method"] == "gear" and loop.SETTINGS[1]["method"] == "trap"
+    with pytest.raises(loop.LoopError):
+        loop.changed(loop.SETTINGS[0], ["steps=3"])
