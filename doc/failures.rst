@@ -141,9 +141,16 @@ Loop run far over its CPU budget
    The loop now holds 485 MOS instead of 647 (the DAC 84 instead of 196, the DWA's pins 14 instead of
    64) and has six phase edges a clock instead of eight, as the bottom-plate phases come from a latch
    inside. The trapezoidal rule with trtol 7, the default of ngspice without XSPICE, takes 2,880
-   Newton iterations where gear with trtol 4 took 4,741 over the same two scan clocks at tt, and a
-   precision piece took 1,818 iterations a clock with a 1 us maximum step against 2,043 and 2,238
-   with 0.5 and 0.25 us. At reltol 2e-3 a piece stopped within its first clock.
+   Newton iterations where gear with trtol 4 took 4,741 over the same two scan clocks at tt, and its
+   first ten codes in scan equal those of a run at reltol 1e-4 with gear. At reltol 2e-3 a piece
+   stopped within its first clock.
+
+Trapezoidal rule rang at the 1 us steps of precision
+   A precision run with the trapezoidal rule held V1 0.2 to 0.6 mV off zero in the reset clocks,
+   where the reference run (reltol 1e-4, gear, at most 100 ns a step) and gear at 1 us both held it
+   within 2 uV: the rule does not damp the fast poles of the circuit when a step is far longer than
+   they are. Precision pieces run with gear and trtol 7, 2,132 iterations a clock over the first
+   twelve clocks at tt. A trapezoidal run with at most 250 ns a step still rang by 0.2 to 0.8 mV.
 
 Loop runs stop with 'timestep too small'
    Loop and start-up runs stopped at random points, mostly at phase edges and shortly after the

@@ -322,7 +322,7 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
     totals = {"cpu_s": 0.0, "points": 0.0, "rejected": 0.0, "iterations": 0.0, "splits": 0,
               "seam_mv": 0.0, "dac_both_fc": 0.0}
     state = None
-    report(f"{len(times) - 1} pieces of up to {PIECE} clocks, {describe(settings)}")
+    report(f"{len(times) - 1} pieces of up to {PIECE} clocks")
     for index, (tfrom, tto) in enumerate(zip(times[:-1], times[1:])):
         begin, part = tfrom, 0
         while begin < tto:
@@ -370,15 +370,14 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
             totals["cpu_s"] += cpu
             for key in ("points", "rejected", "iterations"):
                 totals[key] += steps[key]
-            report(f"piece {name}: {begin * 1e6:.2f} to {reached * 1e6:.2f} us, {cpu:.1f} s of CPU, "
-                   f"{steps['points'] / span:.0f} points, {steps['rejected'] / span:.0f} rejected and "
-                   f"{steps['iterations'] / span:.0f} iterations a clock{seam}")
+            report(f"piece {name}: {begin * 1e6:.2f} to {reached * 1e6:.2f} us at {describe(settings)}: "
+                   f"{cpu:.1f} s of CPU, {steps['points'] / span:.0f} points, {steps['rejected'] / span:.0f} "
+                   f"rejected and {steps['iterations'] / span:.0f} iterations a clock{seam}")
             if stopped is not None:
                 totals["splits"] += 1
                 report(f"piece {name}: {stopped}; the piece goes on from {reached * 1e6:.4f} us")
             if reached < times[-1] * (1 - 1e-9):
-                time, vectors = measure.read_wrdata(folder / "codes.txt", len(measure.CODE_VECTORS))
-                edges, codes, _ = measure.read_codes(time, vectors)
+                edges, codes = codes_so_far(folder / "codes.txt")
                 level = {node_of(key): float(values[-1, i]) for i, key in enumerate(names)}
                 if stopped is None:
                     pointer, sel = dwa_state(codes)
@@ -394,6 +393,16 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
             begin = tto if stopped is None else reached
             part += 1
     return totals
+
+
+def codes_so_far(path):
+    """PH2 edges and codes after the release of RSTN; none while RSTN is still low."""
+    time, vectors = measure.read_wrdata(path, len(measure.CODE_VECTORS))
+    vdd, _, rstn = vectors[:3]
+    if not measure.rising_crossings(time, rstn, vdd):
+        return [], []
+    edges, codes, _ = measure.read_codes(time, vectors)
+    return edges, codes
 
 
 def resume_state(edges, codes, level, reached):

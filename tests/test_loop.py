@@ -193,3 +193,12 @@ def test_set_changes_one_setting_and_keeps_its_type():
     assert loop.SETTINGS[0]["method"] == "gear" and loop.SETTINGS[1]["method"] == "trap"
     with pytest.raises(loop.LoopError):
         loop.changed(loop.SETTINGS[0], ["steps=3"])
+
+
+def test_codes_so_far_are_none_before_the_release(tmp_path):
+    write_run(tmp_path / "run", [3, 4, 5])
+    edges, codes = loop.codes_so_far(tmp_path / "run" / "codes.txt")
+    assert len(codes) == 3 and sum(codes[1]) == 4
+    lines = (tmp_path / "run" / "codes.txt").read_text().splitlines()[:40]
+    (tmp_path / "early.txt").write_text("\n".join(lines) + "\n")
+    assert loop.codes_so_far(tmp_path / "early.txt") == ([], [])

@@ -56,7 +56,8 @@ both speeds.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole loop at transistor level at tt, precision speed, 0 V input, and prints the mean-code error and the power |
+| `make` | runs the whole loop at transistor level at tt, precision speed, 0 V input, shows it a piece at a time and prints the mean-code error and the power |
+| `make reference` | runs the first twelve clocks at tt, both speeds, at the loop's settings and at tight ones, and compares the codes and the integrator outputs |
 | `make test` | what CI runs: the unit tests, the RTL build and `signoff run signoff/junrot.toml` |
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
@@ -66,21 +67,31 @@ signoff/pending with its reason.
 
 ## How the loop is simulated
 
-The loop bench (`junrot.loop` around benches/loop.sp) simulates every transistor of the modulator
-with the DWA register running as RTL in Icarus through ngspice's d_cosim. It runs the 163 clocks
-(2.5 of reset, 32 to settle, 128 measured) in pieces of eight clocks: each piece writes every node
-voltage at its end, and the next starts from them as .ic lines and from the DWA's pointer and
-selection. ngspice cannot recover once a Newton iteration of the kit's OSDI models has failed, and
-about one clock in thirty hit such a failure; a piece that stops is run again with other maximum
-steps and reltol, and the seams join without a step. The start-up bench runs the same way, and the
-settling bench runs each of its two runs again with other maximum steps or trtol when it stops.
+The loop bench (`junrot.loop` around benches/loop.sp) simulates every transistor of the modulator,
+485 MOS, with the DWA register running as RTL in Icarus through ngspice's d_cosim. It runs the 163
+clocks (2.5 of reset, 32 to settle, 128 measured) in pieces of eight clocks, each in a folder of its
+own. The committed deck includes three small files from that folder: circuit.sp (models and cells),
+piece.sp (the piece's times and the simulator settings) and state.ic (the node voltages that the
+piece before it ended with), and the DWA is compiled to start from the pointer and selection that
+the codes so far give. Every piece runs with the same settings, which the bench prints with each
+piece's CPU time, time points, rejected points and Newton iterations a clock and the largest node
+step across its seam.
 
-One loop run of 163 clocks (schematic, the signoff run above, eight runs at a time on the eight
-cores of this design machine, ngspice 45 on one thread each) takes 1760 to 2320 s of CPU in scan and
-2680 to 3640 s in precision at tt and fast_hot, and up to 4010 s at slow_cold in precision, reruns of
-failed pieces included (up to 16 in one run). That is 3.3 to 7.4 times the budget of 9 minutes: every
-phase edge costs about fifty time points through 647 PSP devices at about 4 ms each, XSPICE forces a
-lower trtol, and each rerun repeats a piece.
+| Setting | Precision | Scan |
+|---|---|---|
+| reltol, vntol, abstol | 1e-3, 10 uV, 10 pA | 1e-3, 10 uV, 10 pA |
+| integration | gear, trtol 7 | trapezoidal, trtol 7 |
+| maximum step | 1 us | 65 ns |
+| matrix solver | Sparse 1.3 | Sparse 1.3 |
+
+ngspice sometimes gives up on a time step at a phase edge, since the kit's OSDI models take their
+next Newton guess from the iterate that failed. The rawfile then still holds every accepted point,
+so the piece goes on from the last one with the same settings, as a new piece would (a split, which
+the bench counts). Nothing is simulated twice. The start-up bench runs the same way, and the
+settling bench runs its committed deck from two folders with a piece.sp each.
+
+`make reference` shows what the settings cost in accuracy: the first twelve clocks at the loop's
+settings against the same clocks at reltol 1e-4, gear, trtol 4 and at most 100 ns a step.
 
 ## Ports
 
