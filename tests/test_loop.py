@@ -198,7 +198,7 @@ def test_set_changes_one_setting_and_keeps_its_type():
 def test_codes_so_far_are_none_before_the_release(tmp_path):
     write_run(tmp_path / "run", [3, 4, 5])
     edges, codes = loop.codes_so_far(tmp_path / "run" / "codes.txt")
-    assert len(codes) == 3 and sum(codes[1]) == 4
+    assert len(codes) == 3 and sum(codes[0]) == 4
     lines = (tmp_path / "run" / "codes.txt").read_text().splitlines()[:40]
     (tmp_path / "early.txt").write_text("\n".join(lines) + "\n")
     assert loop.codes_so_far(tmp_path / "early.txt") == ([], [])
