@@ -1,18 +1,14 @@
 * junrot settling: integrator 1 loaded by integrator 2, the adder and the flash, full DAC steps in scan
-* junrot.settle runs this deck twice in folders of their own, each with a circuit.sp (models and
-* cells) and a piece.sp that sets stretch (1 and 8) and the simulator settings.
+* junrot.settle runs this deck as junrot.loop runs the loop deck, once with the phases of scan and
+* once with phases eight times longer, from circuit.sp, piece.sp and state.ic in the run's folder.
 .include circuit.sp
 .include piece.sp
+.include state.ic
 .param scan = 1
 .param vdiff = 0
-.param tfast = 3.25521u
-.param tclk = {tfast * stretch}
-.param tramp = 2u
-.param resume = 0
-.param tstart = {tramp}
-.param trelease = {tstart + 2.5 * tclk - tclk / 64}
-.csparam tstop = {tstart + 10 * tclk}
-.csparam tmax = {tclk / 50}
+* the tolerances of the other benches; trtol 4 instead of the default 7, since the slow run stopped
+* at slow_cold with 'timestep too small' at 7
+.options trtol=4
 
 .include stimulus.sp
 
@@ -35,12 +31,16 @@ Xcmp6 YP YN TAP6 TAP0 LAT T6 vdd 0 comparator
 
 * all seven units flip together every clock, so V1 takes a full DAC step in each phase 1; the
 * selection turns 40 ns after PH2 rises, as the DWA's does
-Vsel seld 0 pulse(0 {vdd} {tstart + tclk / 2 + 40n} {edge} {edge} {tclk - edge} {2 * tclk})
-Rsel seld SEL 100
+Vsel sel_s 0 pulse(0 {vdd} {tstart + tclk / 2 + 40n} {edge} {edge} {tclk - edge} {2 * tclk})
+Rsel sel_s SEL 100
 
 .control
-save v(vdd) v(PH1) v(V1P) v(V1N)
-tran 1n $&tstop 0 $&tmax
+* every node, for the state that a piece that goes on starts from
+save all
+tran 1n $&tlen 0 $&tmax
+rusage all
+wrdata codes.txt v(vdd) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 wrdata settle.txt v(vdd) v(PH1) v(V1P) v(V1N)
+write state.raw
 .endc
 .end

@@ -48,3 +48,13 @@ Rph4 ph4_s PH4 100
 Rlatch latch_s LATCH 100
 Rrstn rstn_s RSTN 100
 Rscan scan_s SCAN 100
+
+* Time marks through the comparator decision: two idle sources whose corners fall every 0.2 ns from
+* 0.2 to 1.6 ns into the rise of LATCH. Each corner is a breakpoint, so ngspice resolves the
+* StrongARMs' regeneration. At trtol 7 and without them it stepped over the whole rise of LATCH at
+* fast_hot in precision, and seven comparators landed in the wrong state.
+.param tlatch = {tstart + tclk * (1 / 2 - 1 / 32 + 1 / 256)}
+Vmark1 mark1_s 0 pulse(0 1 {tlatch + 0.2n} 0.2n 0.2n 0.2n {tclk})
+Vmark2 mark2_s 0 pulse(0 1 {tlatch + 1n} 0.2n 0.2n 0.2n {tclk})
+Rmark1 mark1_s 0 1g
+Rmark2 mark2_s 0 1g

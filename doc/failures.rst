@@ -145,6 +145,15 @@ Loop run far over its CPU budget
    first ten codes in scan equal those of a run at reltol 1e-4 with gear. At reltol 2e-3 a piece
    stopped within its first clock.
 
+Comparators decided wrongly when the rise of LATCH was stepped over
+   At fast_hot in precision with trtol 7 the first code after the release came out 1000000 where the
+   comparator inputs gave 0111111: ngspice took one step of 1.9 ns across the whole 2 ns rise of
+   LATCH, so the StrongARMs' regeneration was never resolved and their latches settled in whatever
+   state the Newton iteration found. The first cut, at trtol 4, took 38 points through the same
+   rise and decided right. The bench now adds two idle sources whose corners fall every 0.2 ns
+   through the decision; each corner is a breakpoint. With them the run at trtol 7 takes 55 points
+   there and decides as the first cut did, with fewer Newton iterations than at trtol 4.
+
 Trapezoidal rule rang at the 1 us steps of precision
    A precision run with the trapezoidal rule held V1 0.2 to 0.6 mV off zero in the reset clocks,
    where the reference run (reltol 1e-4, gear, at most 100 ns a step) and gear at 1 us both held it
@@ -170,8 +179,12 @@ Loop runs stop with 'timestep too small'
    settings, as a new piece would; nothing is simulated twice, and the seam step is printed. The
    phase sources of such a piece start before its own time 0 (a negative pulse delay), so a piece
    can start anywhere after the supply ramp. It still costs an ngspice start and a DWA compile, so
-   every stop is printed and counted (splits). At tt a scan piece stopped at a rise of LATCH and a
-   precision piece at about 1 us after a rise of PH2 and of PH1.
+   every stop is printed and counted (splits). In the whole runs at tt and 0.45 V, scan stopped
+   five times (within 1 ns of a rise of PH1 or of LATCH) and precision eleven times (at or up to
+   0.7 us after a rise of PH1). The stops are still costly: a precision piece that ends in one takes
+   about 5,000 Newton iterations a clock against 2,100 for the others. The Newton limit of a time
+   point cannot be lowered to make failed attempts cheaper: itl4 at 3, 40 or 100 gave the same
+   iterations, time points and rejections as the default.
 
 Steps cut by eight in the quiet part of phase 1 (KLU)
    With `.options klu` a scan piece at tt took 13,208 Newton iterations over two clocks, and its

@@ -57,7 +57,7 @@ REFERENCE = {"reltol": 1e-4, "tmax": 100e-9, "xtrtol": 4, "method": "gear"}
 
 # nodes that a source or an XSPICE bridge drives, which take no .ic
 DRIVEN = {"vdd", "refp", "refn", "cm", "cmi", "vddib", "inp_s", "inn_s", "ph1_s", "ph2_s",
-          "ph3_s", "ph4_s", "latch_s", "rstn_s", "scan_s"}
+          "ph3_s", "ph4_s", "latch_s", "rstn_s", "scan_s", "sel_s", "mark1_s", "mark2_s"}
 
 # The compiled DWA that d_cosim loads, by a name relative to the folder that ngspice runs in:
 # ngspice folds the strings of a .model line to lower case, so an absolute path with capitals in
@@ -308,7 +308,8 @@ def check_selection(level, sel):
 
 
 def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
-               files=("codes.txt", "states.txt", "supplies.txt", "flash.txt"), dac=True, report=print):
+               files=("codes.txt", "states.txt", "supplies.txt", "flash.txt"), dac=True, dwa=True,
+               report=print):
     """Run the deck in pieces over `clocks` clocks from the end of the supply ramp; writes the joined
     wrdata files into folder and returns the run's totals: cpu_s, points, rejected, iterations,
     splits, the largest seam step and the largest charge through both switches of a DAC plate in
@@ -333,9 +334,11 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
             (piece / "piece.sp").write_text(piece_file(name, begin, tto, tclk, settings))
             if state:
                 (piece / "state.ic").write_text(state["ic"])
-                compile_resume(piece, state["pointer"], state["sel"], state["ph2_high"])
             else:
                 (piece / "state.ic").write_text("* the first piece starts from the supply ramp\n")
+            if dwa and state:
+                compile_resume(piece, state["pointer"], state["sel"], state["ph2_high"])
+            elif dwa:
                 shutil.copyfile(ROOT / "build" / VVP, piece / VVP)
             stopped = None
             try:
@@ -377,14 +380,15 @@ def run_pieces(folder, deck, circuit_text, tclk, settings, clocks=CLOCKS,
                 totals["splits"] += 1
                 report(f"piece {name}: {stopped}; the piece goes on from {reached * 1e6:.4f} us")
             if reached < times[-1] * (1 - 1e-9):
-                edges, codes = codes_so_far(folder / "codes.txt")
-                level = {node_of(key): float(values[-1, i]) for i, key in enumerate(names)}
-                if stopped is None:
-                    pointer, sel = dwa_state(codes)
-                    check_selection(level, sel)
-                    high = False
-                else:
-                    pointer, sel, high = resume_state(edges, codes, level, reached)
+                pointer, sel, high = 0, 0, False
+                if dwa:
+                    edges, codes = codes_so_far(folder / "codes.txt")
+                    level = {node_of(key): float(values[-1, i]) for i, key in enumerate(names)}
+                    if stopped is None:
+                        pointer, sel = dwa_state(codes)
+                        check_selection(level, sel)
+                    else:
+                        pointer, sel, high = resume_state(edges, codes, level, reached)
                 state = {"ic": initial_conditions(names, kinds, values[-1]), "pointer": pointer, "sel": sel,
                          "ph2_high": high,
                          "last": {node: float(values[-1, column]) for node, column in nodes.items()}}

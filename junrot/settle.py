@@ -1,8 +1,8 @@
 """Settling of integrator 1: full DAC steps at scan speed against the same steps with phases eight times longer.
 
-Run by signoff as a command bench. It runs benches/settle.sp twice, with stretch 1 (fast) and 8
-(slow), each in its own folder with the circuit.sp and piece.sp that the deck includes; each run
-writes settle.txt with v(vdd), v(ph1), v(v1p), v(v1n). A run that stops ends the bench.
+Run by signoff as a command bench. It runs benches/settle.sp twice, with the phases of scan (fast)
+and with phases eight times longer (slow), each in pieces in its own folder as junrot.loop runs the
+loop deck; each run writes settle.txt with v(vdd), v(ph1), v(v1p), v(v1n).
 """
 
 import os
@@ -51,9 +51,8 @@ def settling_error(fast, slow):
 
 # levels above the leaf cells that the deck holds
 LEVELS = ["integrator1_core", "integrator1", "integrator2"]
-# the bench's own tolerances come from the header (reltol 1e-4); trtol 4 instead of the default 7,
-# since the slow run stopped at slow_cold with 'timestep too small' at 7
-OPTIONS = "trtol=4"
+TFAST = 3.25521e-6
+RUN_CLOCKS = 10
 
 
 def circuit(header, netlist, root=loop.ROOT):
@@ -62,8 +61,10 @@ def circuit(header, netlist, root=loop.ROOT):
     return "\n".join(lines) + "\n"
 
 
-def piece_file(stretch):
-    return f"* settle run with phases {stretch} times as long as in scan\n.param stretch = {stretch}\n.options {OPTIONS}\n"
+def settings(tclk):
+    """The tolerances of the other benches and at most a fiftieth of a clock a step."""
+    return {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-12, "tmax": tclk / 50, "xtrtol": 4,
+            "method": "gear", "klu": False}
 
 
 def run(folder, header, netlist, stretch):
@@ -71,10 +72,11 @@ def run(folder, header, netlist, stretch):
     settle.txt and the CPU seconds."""
     where = folder / f"stretch{stretch}"
     where.mkdir(parents=True, exist_ok=True)
-    (where / "circuit.sp").write_text(circuit(header, netlist))
-    (where / "piece.sp").write_text(piece_file(stretch))
-    cpu, _ = loop.run_ngspice(where, loop.ROOT / "benches" / "settle.sp")
-    return where / "settle.txt", cpu
+    tclk = TFAST * stretch
+    totals = loop.run_pieces(where, loop.ROOT / "benches" / "settle.sp", circuit(header, netlist), tclk,
+                             settings(tclk), RUN_CLOCKS, ("codes.txt", "settle.txt"), dac=False,
+                             dwa=False, report=lambda line: print(f"stretch {stretch}: {line}", flush=True))
+    return where / "settle.txt", totals["cpu_s"]
 
 
 def main():

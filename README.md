@@ -91,7 +91,28 @@ the bench counts). Nothing is simulated twice. The start-up bench runs the same 
 settling bench runs its committed deck from two folders with a piece.sp each.
 
 `make reference` shows what the settings cost in accuracy: the first twelve clocks at the loop's
-settings against the same clocks at reltol 1e-4, gear, trtol 4 and at most 100 ns a step.
+settings against the same clocks at reltol 1e-4, gear, trtol 4 and at most 100 ns a step. In scan
+at tt the ten codes agree, and V1 and V2 agree within 0.35 mV at the end of every phase 1. In
+precision the first two codes agree, with V1 within 2 uV and V2 within 0.08 mV, and the third
+differs in T4, whose input lay 33.5 mV below its ladder threshold in both runs. That decision is
+taken against a threshold that the comparators' kickback has moved (flash thresholds compressed by
+kickback, under design failures), and the two step controls resolve the kickback differently.
+After it the two runs follow different codes.
+
+| Loop run at 0.45 V (schematic, this machine shared with other runs) | Precision, tt | Scan, tt |
+|---|---|---|
+| CPU | 1204 s | 824 s |
+| time points, rejected points and Newton iterations a clock | 357, 84, 2839 | 222, 39, 1648 |
+| splits | 11 | 5 |
+| mean-code error | -0.165 mV | +0.495 mV |
+
+An eight-clock piece of the first cut took 15.5 s a clock on the machine while these runs were
+made, against 9.45 s on a quiet machine. Scaled by that ratio, or by the first cut's 4.5 us per
+MOS and Newton iteration, a run on a quiet machine comes to 510 to 590 s in scan and 740 to 1010 s
+in precision, against a budget of 540 s. Precision misses it for two reasons: each of its six edges
+still costs about twenty time points at about five iterations, on top of the 52 points of the 1 us
+maximum step, and the pieces in which ngspice gives up on a step take about 5,000 iterations a
+clock instead of 2,100 before they stop.
 
 ## Ports
 
