@@ -49,12 +49,21 @@ Rlatch latch_s LATCH 100
 Rrstn rstn_s RSTN 100
 Rscan scan_s SCAN 100
 
-* Time marks through the comparator decision: two idle sources whose corners fall every 0.2 ns from
-* 0.2 to 1.6 ns into the rise of LATCH. Each corner is a breakpoint, so ngspice resolves the
-* StrongARMs' regeneration. At trtol 7 and without them it stepped over the whole rise of LATCH at
-* fast_hot in precision, and seven comparators landed in the wrong state.
+* Time marks: idle sources whose corners fall every 0.2 ns from 0.2 to 1.6 ns into each rise of
+* PH1, PH2 and LATCH. Each corner is a breakpoint, so ngspice takes short steps through those edges.
+* At trtol 7 and without them it stepped over the whole rise of LATCH at fast_hot in precision,
+* where seven comparators then landed in the wrong state, and a Newton iteration that failed 0.6 ns
+* into a rise of PH1 or LATCH with a long step left it no way on.
 .param tlatch = {tstart + tclk * (1 / 2 - 1 / 32 + 1 / 256)}
-Vmark1 mark1_s 0 pulse(0 1 {tlatch + 0.2n} 0.2n 0.2n 0.2n {tclk})
-Vmark2 mark2_s 0 pulse(0 1 {tlatch + 1n} 0.2n 0.2n 0.2n {tclk})
+Vmark1 mark1_s 0 pulse(0 1 {tstart + 0.2n} 0.2n 0.2n 0.2n {tclk})
+Vmark2 mark2_s 0 pulse(0 1 {tstart + 1n} 0.2n 0.2n 0.2n {tclk})
+Vmark3 mark3_s 0 pulse(0 1 {tlatch + 0.2n} 0.2n 0.2n 0.2n {tclk})
+Vmark4 mark4_s 0 pulse(0 1 {tlatch + 1n} 0.2n 0.2n 0.2n {tclk})
+Vmark5 mark5_s 0 pulse(0 1 {tstart + tclk / 2 + 0.2n} 0.2n 0.2n 0.2n {tclk})
+Vmark6 mark6_s 0 pulse(0 1 {tstart + tclk / 2 + 1n} 0.2n 0.2n 0.2n {tclk})
 Rmark1 mark1_s 0 1g
 Rmark2 mark2_s 0 1g
+Rmark3 mark3_s 0 1g
+Rmark4 mark4_s 0 1g
+Rmark5 mark5_s 0 1g
+Rmark6 mark6_s 0 1g

@@ -150,9 +150,12 @@ Comparators decided wrongly when the rise of LATCH was stepped over
    comparator inputs gave 0111111: ngspice took one step of 1.9 ns across the whole 2 ns rise of
    LATCH, so the StrongARMs' regeneration was never resolved and their latches settled in whatever
    state the Newton iteration found. The first cut, at trtol 4, took 38 points through the same
-   rise and decided right. The bench now adds two idle sources whose corners fall every 0.2 ns
-   through the decision; each corner is a breakpoint. With them the run at trtol 7 takes 55 points
-   there and decides as the first cut did, with fewer Newton iterations than at trtol 4.
+   rise and decided right. The bench now adds idle sources whose corners fall every 0.2 ns through
+   the first 1.6 ns of each rise of PH1, PH2 and LATCH; each corner is a breakpoint. With them the
+   run at trtol 7 takes 55 points through the rise of LATCH and decides as the first cut did, with
+   fewer Newton iterations than at trtol 4. The marks on PH1 and PH2 came from a scan run at tt
+   that stopped 0.6 ns into a rise of PH1 in four clocks running: each piece that went on stopped
+   again one clock later at the same point, while with the marks the same piece ran through.
 
 Trapezoidal rule rang at the 1 us steps of precision
    A precision run with the trapezoidal rule held V1 0.2 to 0.6 mV off zero in the reset clocks,

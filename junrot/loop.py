@@ -57,7 +57,8 @@ REFERENCE = {"reltol": 1e-4, "tmax": 100e-9, "xtrtol": 4, "method": "gear"}
 
 # nodes that a source or an XSPICE bridge drives, which take no .ic
 DRIVEN = {"vdd", "refp", "refn", "cm", "cmi", "vddib", "inp_s", "inn_s", "ph1_s", "ph2_s",
-          "ph3_s", "ph4_s", "latch_s", "rstn_s", "scan_s", "sel_s", "mark1_s", "mark2_s"}
+          "ph3_s", "ph4_s", "latch_s", "rstn_s", "scan_s", "sel_s",
+          "mark1_s", "mark2_s", "mark3_s", "mark4_s", "mark5_s", "mark6_s"}
 
 # The compiled DWA that d_cosim loads, by a name relative to the folder that ngspice runs in:
 # ngspice folds the strings of a .model line to lower case, so an absolute path with capitals in
