@@ -117,9 +117,10 @@ the design now carries, and the last column names what shows it in this project.
        500 MOS and 1 us steps alone still leaves about 17 minutes a run at precision and 20 at scan.
      - serious
      - 485 MOS (the DAC 84, the DWA's pins 14, one generator for the DAC and the bottom-plate phases
-       in the clock block), six phase edges a clock, the trapezoidal rule at trtol 7, a 1 us
-       maximum step at precision, Sparse 1.3, and no reruns: a piece that ngspice gives up on goes
-       on from its last accepted point with the same settings.
+       in the clock block), six phase edges a clock, trtol 7 (trapezoidal in scan, gear in
+       precision), a 1 us maximum step at precision, Sparse 1.3, breakpoints through the rises of
+       PH1, PH2 and LATCH, and no reruns: a piece that ngspice gives up on goes on from its last
+       accepted point with the same settings. The budget is still missed in precision.
      - cpu_s, points, rejected points and Newton iterations a clock, splits and the MOS count, all
        printed by every loop run
    * - 14

@@ -83,6 +83,11 @@ step across its seam.
 | integration | gear, trtol 7 | trapezoidal, trtol 7 |
 | maximum step | 1 us | 65 ns |
 | matrix solver | Sparse 1.3 | Sparse 1.3 |
+| breakpoints | every 0.2 ns through the first 1.6 ns of each rise of PH1, PH2 and LATCH | the same |
+
+The breakpoints come from idle sources in the bench. They make ngspice resolve the comparators'
+regeneration, which it otherwise stepped over at fast_hot, and they keep it from the long steps into
+an edge after which it could not go on.
 
 ngspice sometimes gives up on a time step at a phase edge, since the kit's OSDI models take their
 next Newton guess from the iterate that failed. The rawfile then still holds every accepted point,
