@@ -182,10 +182,12 @@ Loop runs stop with 'timestep too small'
    settings, as a new piece would; nothing is simulated twice, and the seam step is printed. The
    phase sources of such a piece start before its own time 0 (a negative pulse delay), so a piece
    can start anywhere after the supply ramp. It still costs an ngspice start and a DWA compile, so
-   every stop is printed and counted (splits). In the whole runs at tt and 0.45 V, scan stopped
-   five times (within 1 ns of a rise of PH1 or of LATCH) and precision eleven times (at or up to
-   0.7 us after a rise of PH1). The stops are still costly: a precision piece that ends in one takes
-   about 5,000 Newton iterations a clock against 2,100 for the others. The Newton limit of a time
+   every stop is printed and counted (splits). In the whole runs at 0.45 V with the breakpoints
+   through the phase edges, scan at tt stopped five times, precision at tt five times and precision
+   at fast_hot never. They now fall after the breakpoints: 4 to 6 ns after a rise of PH1 or PH2,
+   0.3 us after a rise of PH2 in scan, and about 0.69 us after a rise of PH1 in precision, where the
+   steps have grown back to hundreds of nanoseconds. The stops are still costly: a precision piece that ends in one takes 4,100 to
+   7,300 Newton iterations a clock against 1,700 to 1,900 for the others. The Newton limit of a time
    point cannot be lowered to make failed attempts cheaper: itl4 at 3, 40 or 100 gave the same
    iterations, time points and rejections as the default.
 

@@ -104,20 +104,20 @@ taken against a threshold that the comparators' kickback has moved (flash thresh
 kickback, under design failures), and the two step controls resolve the kickback differently.
 After it the two runs follow different codes.
 
-| Loop run at 0.45 V (schematic, this machine shared with other runs) | Precision, tt | Scan, tt |
-|---|---|---|
-| CPU | 1204 s | 824 s |
-| time points, rejected points and Newton iterations a clock | 357, 84, 2839 | 222, 39, 1648 |
-| splits | 11 | 5 |
-| mean-code error | -0.165 mV | +0.495 mV |
+| Loop run at 0.45 V (schematic, this machine shared with other runs) | Precision, tt | Precision, fast_hot | Scan, tt |
+|---|---|---|---|
+| CPU | 1124 s | 1069 s | 900 s |
+| time points, rejected points and Newton iterations a clock | 440, 62, 2124 | 429, 57, 1701 | 331, 32, 1676 |
+| splits | 5 | 0 | 5 |
+| mean-code error | +0.165 mV | +1.154 mV | +0.247 mV |
 
 An eight-clock piece of the first cut took 15.5 s a clock on the machine while these runs were
 made, against 9.45 s on a quiet machine. Scaled by that ratio, or by the first cut's 4.5 us per
-MOS and Newton iteration, a run on a quiet machine comes to 510 to 590 s in scan and 740 to 1010 s
-in precision, against a budget of 540 s. Precision misses it for two reasons: each of its six edges
-still costs about twenty time points at about five iterations, on top of the 52 points of the 1 us
-maximum step, and the pieces in which ngspice gives up on a step take about 5,000 iterations a
-clock instead of 2,100 before they stop.
+MOS and Newton iteration, a run on a quiet machine comes to 550 to 600 s in scan and 650 to 760 s
+in precision, against a budget of 540 s. Each of the six edges of a clock still costs about twenty
+time points and the breakpoints about forty more, the 1 us maximum step adds 52 points a clock in
+precision, and a piece in which ngspice gives up on a step takes two to three times the Newton
+iterations of the others before it stops.
 
 ## Ports
 
