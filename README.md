@@ -97,12 +97,12 @@ settling bench runs its committed deck from two folders with a piece.sp each.
 
 `make reference` shows what the settings cost in accuracy: the first twelve clocks at the loop's
 settings against the same clocks at reltol 1e-4, gear, trtol 4 and at most 100 ns a step. In scan
-at tt the ten codes agree, and V1 and V2 agree within 0.35 mV at the end of every phase 1. In
-precision the first two codes agree, with V1 within 2 uV and V2 within 0.08 mV, and the third
+at tt the ten codes agree, and V1 and V2 agree within 0.25 mV and 0.20 mV at the end of every
+phase 1. In precision the first two codes agree, with V1 within 11 uV and V2 within 0.17 mV, and the third
 differs in T4, whose input lay 33.5 mV below its ladder threshold in both runs. That decision is
 taken against a threshold that the comparators' kickback has moved (flash thresholds compressed by
 kickback, under design failures), and the two step controls resolve the kickback differently.
-After it the two runs follow different codes.
+After it the two runs follow different codes (six of the ten differ).
 
 | Loop run at 0.45 V (schematic, this machine shared with other runs) | Precision, tt | Precision, fast_hot | Scan, tt |
 |---|---|---|---|
