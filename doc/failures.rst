@@ -183,8 +183,8 @@ Loop runs stop with 'timestep too small'
    phase sources of such a piece start before its own time 0 (a negative pulse delay), so a piece
    can start anywhere after the supply ramp. It still costs an ngspice start and a DWA compile, so
    every stop is printed and counted (splits). In the whole runs at 0.45 V with the breakpoints
-   through the phase edges, scan at tt stopped five times, precision at tt five times and precision
-   at fast_hot never. They now fall after the breakpoints: 4 to 6 ns after a rise of PH1 or PH2,
+   through the phase edges, scan at tt stopped five times, precision five times at tt, ten times at
+   slow_cold and never at fast_hot. They now fall after the breakpoints: 4 to 6 ns after a rise of PH1 or PH2,
    0.3 us after a rise of PH2 in scan, and about 0.69 us after a rise of PH1 in precision, where the
    steps have grown back to hundreds of nanoseconds. The stops are still costly: a precision piece that ends in one takes 4,100 to
    7,300 Newton iterations a clock against 1,700 to 1,900 for the others. The Newton limit of a time

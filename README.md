@@ -104,16 +104,16 @@ taken against a threshold that the comparators' kickback has moved (flash thresh
 kickback, under design failures), and the two step controls resolve the kickback differently.
 After it the two runs follow different codes (six of the ten differ).
 
-| Loop run at 0.45 V (schematic, this machine shared with other runs) | Precision, tt | Precision, fast_hot | Scan, tt |
-|---|---|---|---|
-| CPU | 1124 s | 1069 s | 900 s |
-| time points, rejected points and Newton iterations a clock | 440, 62, 2124 | 429, 57, 1701 | 331, 32, 1676 |
-| splits | 5 | 0 | 5 |
-| mean-code error | +0.165 mV | +1.154 mV | +0.247 mV |
+| Loop run (schematic, this machine shared with other runs) | Precision, tt, 0.45 V | Precision, tt, 0 V (`make`) | Precision, fast_hot, 0.45 V | Precision, slow_cold, 0.45 V | Scan, tt, 0.45 V |
+|---|---|---|---|---|---|
+| CPU | 1124 s | 967 s | 1069 s | 1417 s | 900 s |
+| time points, rejected points and Newton iterations a clock | 440, 62, 2124 | 434, 59, 1852 | 429, 57, 1701 | 466, 76, 2946 | 331, 32, 1676 |
+| splits | 5 | 1 | 0 | 10 | 5 |
+| mean-code error | +0.165 mV | -0.082 mV | +1.154 mV | +0.330 mV | +0.247 mV |
 
 An eight-clock piece of the first cut took 15.5 s a clock on the machine while these runs were
 made, against 9.45 s on a quiet machine. Scaled by that ratio, or by the first cut's 4.5 us per
-MOS and Newton iteration, a run on a quiet machine comes to 550 to 600 s in scan and 650 to 760 s
+MOS and Newton iteration, a run on a quiet machine comes to 550 to 600 s in scan and 590 to 1050 s
 in precision, against a budget of 540 s. Each of the six edges of a clock still costs about twenty
 time points and the breakpoints about forty more, the 1 us maximum step adds 52 points a clock in
 precision, and a piece in which ngspice gives up on a step takes two to three times the Newton
