@@ -1,32 +1,23 @@
 * junrot settling: integrator 1 loaded by integrator 2, the adder and the flash, full DAC steps in scan
-* junrot.settle adds the header and the cells and runs this deck twice, with stretch 1 and 8; a run
-* that stops with 'timestep too small' is run again with other maximum steps or trtol (see the
-* loop deck for the cause).
+* junrot.settle runs this deck as junrot.loop runs the loop deck, once with the phases of scan and
+* once with phases eight times longer, from circuit.sp, piece.sp and state.ic in the run's folder.
+.include circuit.sp
+.include piece.sp
+.include state.ic
 .param scan = 1
 .param vdiff = 0
-.param stretch = 1
-.param tfast = 3.25521u
-.param tclk = {tfast * stretch}
-.param tramp = 2u
-.param resume = 0
-.param tstart = {tramp}
-.param trelease = {tstart + 2.5 * tclk - tclk / 64}
-* maximum-step scale and trtol, which junrot.settle changes for a rerun
-.param tstep = 1
+* the tolerances of the other benches; trtol 4 instead of the default 7, since the slow run stopped
+* at slow_cold with 'timestep too small' at 7
 .options trtol=4
-.csparam tstop = {tstart + 10 * tclk}
-.csparam tmax = {tclk / 50 * tstep}
 
-.include ../netlist/integrator1.sp
-.include ../netlist/integrator2.sp
 .include stimulus.sp
 
-Xclk PH1 PH1D PH2 PH2D PH3 PH4 LATCH RSTN SCAN P1 P1B P1D P1DB P2 P2B P2D P2DB P3 P3B P4 P4B
-+ LAT RST RSTB SCANI SCANB vdd 0 clock_buffers
-Xbias IBIAS SCANI SCANB VBP VBPC VBNC VBN vdd 0 bias
+Xclk PH1 PH2 PH3 PH4 LATCH RSTN SCAN P1 P1B P2 P2B P1D P2D P2E P3 P3B P4 P4B LAT RST SCANB
++ vdd 0 clock_buffers
+Xbias IBIAS SCAN SCANB VBP VBPC VBNC VBN vdd 0 bias
 Xint1 INP INN VREFP VREFN VCM VCMI SEL SEL SEL SEL SEL SEL SEL V1P V1N VBP VBPC VBNC VBN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB vdd 0 integrator1
-Xint2 V1P V1N VCM VCMI V2P V2N VBP VBPC VBNC VBN P1 P1B P2 P2B P3 P3B P4 P4B RST RSTB vdd 0
++ P1 P1B P2 P2B P1D P2D P2E RST RSTN vdd 0 integrator1
+Xint2 V1P V1N VCM VCMI V2P V2N VBP VBPC VBNC VBN P1 P1B P2 P2B P3 P3B P4 P4B RST RSTN vdd 0
 + integrator2
 Xadd INP INN V2P V2N YP YN VCM P1 P1B P2 P2B vdd 0 adder
 Xlad VREFP VREFN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 0 ladder
@@ -38,13 +29,18 @@ Xcmp4 YP YN TAP4 TAP2 LAT T4 vdd 0 comparator
 Xcmp5 YP YN TAP5 TAP1 LAT T5 vdd 0 comparator
 Xcmp6 YP YN TAP6 TAP0 LAT T6 vdd 0 comparator
 
-* all seven units flip together every clock, so V1 takes a full DAC step in each phase 1
-Vsel seld 0 pulse(0 {vdd} {tstart + tclk / 2} {edge} {edge} {tclk - edge} {2 * tclk})
-Rsel seld SEL 100
+* all seven units flip together every clock, so V1 takes a full DAC step in each phase 1; the
+* selection turns 40 ns after PH2 rises, as the DWA's does
+Vsel sel_s 0 pulse(0 {vdd} {tstart + tclk / 2 + 40n} {edge} {edge} {tclk - edge} {2 * tclk})
+Rsel sel_s SEL 100
 
 .control
-save v(vdd) v(PH1) v(V1P) v(V1N)
-tran 1n $&tstop 0 $&tmax
+* every node, for the state that a piece that goes on starts from
+save all
+tran 1n $&tlen 0 $&tmax
+rusage all
+wrdata codes.txt v(vdd) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 wrdata settle.txt v(vdd) v(PH1) v(V1P) v(V1N)
+write state.raw
 .endc
 .end

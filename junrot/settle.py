@@ -1,9 +1,8 @@
 """Settling of integrator 1: full DAC steps at scan speed against the same steps with phases eight times longer.
 
-Run by signoff as a command bench. It runs benches/settle.sp twice, with stretch 1 (fast) and 8
-(slow), each in its own folder; each run writes settle.txt with v(vdd), v(ph1), v(v1p), v(v1n).
-A run that stops with 'timestep too small' is run again with the next setting of STEPS (maximum-step
-scale, trtol); fast_reruns and slow_reruns say how many reruns there were.
+Run by signoff as a command bench. It runs benches/settle.sp twice, with the phases of scan (fast)
+and with phases eight times longer (slow), each in pieces in its own folder as junrot.loop runs the
+loop deck; each run writes settle.txt with v(vdd), v(ph1), v(v1p), v(v1n).
 """
 
 import os
@@ -51,9 +50,10 @@ def settling_error(fast, slow):
     return max(errors)
 
 
-# reruns of a run that stopped: maximum-step scale and trtol
-STEPS = [(1.0, 4), (0.7, 4), (1.0, 7), (0.5, 4), (1.0, 1), (0.35, 4)]
-
+# levels above the leaf cells that the deck holds
+LEVELS = ["integrator1", "integrator2"]
+TFAST = 3.25521e-6
+RUN_CLOCKS = 10
 
 # Blocks around the core of integrator 1 that the deck instantiates. The analog configuration hands
 # over the drawn core alone, and the deck takes the schematics of the others as its load; the models
@@ -62,34 +62,34 @@ AROUND = ["ota1", "sc_cmfb", "bootstrap_switch", "dac_unit", "clock_buffers", "b
           "ladder", "comparator"]
 
 
-def deck(header, netlist, bench=loop.ROOT / "benches" / "settle.sp"):
-    """The settle deck with the header and the cells, its relative includes made absolute."""
+def circuit(header, netlist, root=loop.ROOT):
+    """circuit.sp: the models, the cells that signoff hands over, the schematics of the blocks around
+    the core that it does not, and the levels above them."""
     held = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     if "integrator1_core" not in held:
         raise MeasureError(f"{netlist} holds no integrator1_core")
-    lines = ["* junrot settle run", f".include {header}", f".include {netlist}"]
-    lines += [f".include {loop.ROOT / 'netlist' / (name + '.sp')}" for name in AROUND if name not in held]
-    return "\n".join(lines + loop.bench_lines(bench)) + "\n"
+    lines = ["* models and cells of a junrot settle run", f".include {header}", f".include {netlist}"]
+    lines += [f".include {root / 'netlist' / (name + '.sp')}" for name in AROUND if name not in held]
+    lines += [f".include {root / 'netlist' / (level + '.sp')}" for level in LEVELS]
+    return "\n".join(lines) + "\n"
 
 
-def run(folder, base, stretch):
+def settings(tclk):
+    """The tolerances of the other benches and at most a fiftieth of a clock a step."""
+    return {"reltol": 1e-4, "vntol": 1e-6, "abstol": 1e-12, "tmax": tclk / 50, "xtrtol": 4,
+            "method": "gear", "klu": False}
+
+
+def run(folder, header, netlist, stretch):
     """One run of the deck with every phase `stretch` times longer; returns the path of its
-    settle.txt, the CPU seconds and the number of reruns."""
-    cpu_total = 0.0
-    for attempt, (tstep, trtol) in enumerate(STEPS):
-        where = folder / f"stretch{stretch}" / f"try{attempt}"
-        where.mkdir(parents=True, exist_ok=True)
-        text = loop.replace_once(base, {".param stretch = 1": f".param stretch = {stretch}",
-                                        ".param tstep = 1": f".param tstep = {tstep!r}",
-                                        ".options trtol=4": f".options trtol={trtol}"},
-                                 "benches/settle.sp")
-        (where / "run.sp").write_text(text)
-        cpu, done = loop.run_ngspice(where)
-        cpu_total += cpu
-        if done:
-            return where / "settle.txt", cpu_total, attempt
-    raise MeasureError(f"the run with stretch {stretch} stopped with 'timestep too small' at every "
-                       f"setting of {STEPS}; see {where / 'ngspice.log'}")
+    settle.txt and the CPU seconds."""
+    where = folder / f"stretch{stretch}"
+    where.mkdir(parents=True, exist_ok=True)
+    tclk = TFAST * stretch
+    totals = loop.run_pieces(where, loop.ROOT / "benches" / "settle.sp", circuit(header, netlist), tclk,
+                             settings(tclk), RUN_CLOCKS, ("codes.txt", "settle.txt"), dac=False,
+                             dwa=False, report=lambda line: print(f"stretch {stretch}: {line}", flush=True))
+    return where / "settle.txt", totals["cpu_s"]
 
 
 def main():
@@ -100,18 +100,14 @@ def main():
     except KeyError as missing:
         sys.exit(f"settle: {missing} is not set; run this through signoff")
     try:
-        base = deck(header, netlist)
-        (folder / "run.sp").write_text(base)
-        fast_path, fast_cpu, fast_reruns = run(folder, base, 1)
-        slow_path, slow_cpu, slow_reruns = run(folder, base, 8)
+        fast_path, fast_cpu = run(folder, header, netlist, 1)
+        slow_path, slow_cpu = run(folder, header, netlist, 8)
         fast = steps(fast_path)
         slow = steps(slow_path)
         error = settling_error(fast, slow)
     except (MeasureError, loop.LoopError, OSError, ValueError) as failure:
         sys.exit(f"settle: {failure}")
     print(f"cpu_s = {fast_cpu + slow_cpu:.1f}")
-    print(f"fast_reruns = {fast_reruns}")
-    print(f"slow_reruns = {slow_reruns}")
     print(f"step_mv = {slow[0] * 1e3:.4g}")
     print(f"error_pct = {error:.4g}")
 

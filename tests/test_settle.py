@@ -3,7 +3,7 @@ import math
 import pytest
 
 from junrot.measure import MeasureError
-from junrot.settle import deck, settling_error, steps
+from junrot.settle import circuit, settling_error, steps
 
 VDD = 1.2
 
@@ -88,10 +88,10 @@ def test_error_taken_at_the_end_of_integration(tmp_path):
     assert settling_error(fast, slow) == pytest.approx(0.1, rel=0.05)
 
 
-def test_deck_takes_the_missing_blocks_from_their_schematics(tmp_path):
+def test_circuit_takes_the_missing_blocks_from_their_schematics(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt integrator1_core A B\n.ends\n.SUBCKT OTA2 A B\n.ends\n")
-    text = deck(tmp_path / "header.spice", netlist)
+    text = circuit(tmp_path / "header.spice", netlist)
     included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert str(netlist) in included
     assert any(path.endswith("netlist/comparator.sp") for path in included)
@@ -100,8 +100,8 @@ def test_deck_takes_the_missing_blocks_from_their_schematics(tmp_path):
     assert not any(path.endswith("netlist/integrator1_core.sp") for path in included)
 
 
-def test_deck_without_the_core_fails(tmp_path):
+def test_circuit_without_the_core_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ota2 A B\n.ends\n")
     with pytest.raises(MeasureError):
-        deck(tmp_path / "header.spice", netlist)
+        circuit(tmp_path / "header.spice", netlist)

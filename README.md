@@ -56,8 +56,9 @@ both speeds.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole loop at transistor level at tt, precision speed, 0 V input, and prints the mean-code error and the power |
+| `make` | runs the whole loop at transistor level at tt, precision speed, 0 V input, shows it a piece at a time and prints the mean-code error and the power |
 | `make gds` | draws the core of integrator 1 into build/gds/integrator1_core.gds |
+| `make reference` | runs the first twelve clocks at tt, both speeds, at the loop's settings and at tight ones, and compares the codes and the integrator outputs |
 | `make test` | what CI runs: the unit tests, the RTL build and `signoff run signoff/junrot.toml` |
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
@@ -68,21 +69,57 @@ signoff/pending with its reason.
 
 ## How the loop is simulated
 
-The loop bench (`junrot.loop` around benches/loop.sp) simulates every transistor of the modulator
-with the DWA register running as RTL in Icarus through ngspice's d_cosim. It runs the 163 clocks
-(2.5 of reset, 32 to settle, 128 measured) in pieces of eight clocks: each piece writes every node
-voltage at its end, and the next starts from them as .ic lines and from the DWA's pointer and
-selection. ngspice cannot recover once a Newton iteration of the kit's OSDI models has failed, and
-about one clock in thirty hit such a failure; a piece that stops is run again with other maximum
-steps and reltol, and the seams join without a step. The start-up bench runs the same way, and the
-settling bench runs each of its two runs again with other maximum steps or trtol when it stops.
+The loop bench (`junrot.loop` around benches/loop.sp) simulates every transistor of the modulator,
+485 MOS, with the DWA register running as RTL in Icarus through ngspice's d_cosim. It runs the 163
+clocks (2.5 of reset, 32 to settle, 128 measured) in pieces of eight clocks, each in a folder of its
+own. The committed deck includes three small files from that folder: circuit.sp (models and cells),
+piece.sp (the piece's times and the simulator settings) and state.ic (the node voltages that the
+piece before it ended with), and the DWA is compiled to start from the pointer and selection that
+the codes so far give. Every piece runs with the same settings, which the bench prints with each
+piece's CPU time, time points, rejected points and Newton iterations a clock and the largest node
+step across its seam.
 
-One loop run of 163 clocks (schematic, the signoff run above, eight runs at a time on the eight
-cores of this design machine, ngspice 45 on one thread each) takes 1760 to 2320 s of CPU in scan and
-2680 to 3640 s in precision at tt and fast_hot, and up to 4010 s at slow_cold in precision, reruns of
-failed pieces included (up to 16 in one run). That is 3.3 to 7.4 times the budget of 9 minutes: every
-phase edge costs about fifty time points through 647 PSP devices at about 4 ms each, XSPICE forces a
-lower trtol, and each rerun repeats a piece.
+| Setting | Precision | Scan |
+|---|---|---|
+| reltol, vntol, abstol | 1e-3, 10 uV, 10 pA | 1e-3, 10 uV, 10 pA |
+| integration | gear, trtol 7 | trapezoidal, trtol 7 |
+| maximum step | 1 us | 65 ns |
+| matrix solver | Sparse 1.3 | Sparse 1.3 |
+| breakpoints | every 0.2 ns through the first 1.6 ns of each rise of PH1, PH2 and LATCH | the same |
+
+The breakpoints come from idle sources in the bench. They make ngspice resolve the comparators'
+regeneration, which it otherwise stepped over at fast_hot, and they keep it from the long steps into
+an edge after which it could not go on.
+
+ngspice sometimes gives up on a time step at a phase edge, since the kit's OSDI models take their
+next Newton guess from the iterate that failed. The rawfile then still holds every accepted point,
+so the piece goes on from the last one with the same settings, as a new piece would (a split, which
+the bench counts). Nothing is simulated twice. The start-up bench runs the same way, and the
+settling bench runs its committed deck from two folders with a piece.sp each.
+
+`make reference` shows what the settings cost in accuracy: the first twelve clocks at the loop's
+settings against the same clocks at reltol 1e-4, gear, trtol 4 and at most 100 ns a step. In scan
+at tt the ten codes agree, and V1 and V2 agree within 0.25 mV and 0.20 mV at the end of every
+phase 1. In precision the first two codes agree, with V1 within 11 uV and V2 within 0.17 mV, and the third
+differs in T4, whose input lay 33.5 mV below its ladder threshold in both runs. That decision is
+taken against a threshold that the comparators' kickback has moved (flash thresholds compressed by
+kickback, under design failures), and the two step controls resolve the kickback differently.
+After it the two runs follow different codes (six of the ten differ).
+
+| Loop run (schematic, this machine shared with other runs) | Precision, tt, 0.45 V | Precision, tt, 0 V (`make`) | Precision, fast_hot, 0.45 V | Precision, slow_cold, 0.45 V | Scan, tt, 0.45 V |
+|---|---|---|---|---|---|
+| CPU | 1124 s | 967 s | 1069 s | 1417 s | 900 s |
+| time points, rejected points and Newton iterations a clock | 440, 62, 2124 | 434, 59, 1852 | 429, 57, 1701 | 466, 76, 2946 | 331, 32, 1676 |
+| splits | 5 | 1 | 0 | 10 | 5 |
+| mean-code error | +0.165 mV | -0.082 mV | +1.154 mV | +0.330 mV | +0.247 mV |
+
+An eight-clock piece of the first cut took 15.5 s a clock on the machine while these runs were
+made, against 9.45 s on a quiet machine. Scaled by that ratio, or by the first cut's 4.5 us per
+MOS and Newton iteration, a run on a quiet machine comes to 550 to 600 s in scan and 590 to 1050 s
+in precision, against a budget of 540 s. Each of the six edges of a clock still costs about twenty
+time points and the breakpoints about forty more, the 1 us maximum step adds 52 points a clock in
+precision, and a piece in which ngspice gives up on a step takes two to three times the Newton
+iterations of the others before it stops.
 
 ## Layout of integrator 1
 
@@ -212,7 +249,7 @@ about 725 fF of wiring.
 | VCM | reference | 0.6 V | output common mode of both integrators, adder reset |
 | VCMI | reference | 0.3 V | top-plate level and input common mode of both OTAs |
 | IBIAS | current in | 250 nA | sunk into the bias block from a source tied to VDD |
-| PH1, PH1D, PH2, PH2D, PH3, PH4, LATCH | clock in | 0 / VDD | non-overlapping phases from the host |
+| PH1, PH2, PH3, PH4, LATCH | clock in | 0 / VDD | non-overlapping phases from the host |
 | SCAN | logic in | 0 / VDD | 0 precision, 1 scan (integrator bias four times higher) |
 | RSTN | logic in | 0 / VDD | low clears the DWA pointer and selection and ties both integrators to their rest levels |
 | T[6:0] | logic out | 0 / VDD | comparator decisions, a thermometer code held from one decision to the next |
@@ -223,10 +260,14 @@ following parts of each clock. PH3 and PH4 are PH1 of even and odd clocks.
 | Phase | High from | High until |
 |---|---|---|
 | PH1, PH3/PH4 | 0 | T/2 - T/32 |
-| PH1D | 0 | T/2 - T/64 |
 | LATCH | T/2 - T/32 + T/256 | T - T/16 |
 | PH2 | T/2 | T - T/32 |
-| PH2D | T/2 | T - T/64 |
+
+The bottom-plate phases are made inside from PH1 and PH2 by a NOR latch, so the host supplies no
+delayed phases. The input array's bottom plates change over just after PH1 and PH2 rise, one NOR
+delay apart, and stay on their input while the top plates float between the phases. The DAC's
+bottom plates take their phase-2 reference at the fall of LATCH, after the DWA has changed the
+selection, and their phase-1 reference at the rise of PH1.
 
 RSTN must be held low for two full clocks once the supply, references and IBIAS are up, and is released
 in the third clock between the rise of LATCH and the rise of PH2 (the benches release it at
