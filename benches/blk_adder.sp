@@ -38,7 +38,7 @@ Rv2n v2nsrc v2n 1k
 Xadder up un v2p v2n yp yn vcm ph1 ph1b ph2 ph2b vdd 0 adder
 
 * the flash: seven comparators on the ladder, each output into a buffer
-Xladder vrefp vrefn tap0 tap1 tap2 tap3 tap4 tap5 tap6 0 ladder
+Xladder vrefp vrefn tap0 tap1 tap2 tap3 tap4 tap5 tap6 ph1 ph1b vdd 0 ladder
 Xc0 yp yn tap0 tap6 latch t0 vdd 0 comparator
 Xc1 yp yn tap1 tap5 latch t1 vdd 0 comparator
 Xc2 yp yn tap2 tap4 latch t2 vdd 0 comparator

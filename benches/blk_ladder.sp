@@ -1,7 +1,7 @@
 * ladder block testbench: tap voltages under the flash, string current
 .param scan=1
 .param tscan=3.255u
-.param gain=0.81
+.param gain=0.747
 
 Vdd vdd 0 {vdd}
 Vrefp refpsrc 0 0.9
@@ -13,8 +13,12 @@ Ryp ysrc yp 1k
 Ryn ysrc yn 1k
 Vlatch latchsrc 0 pulse(0 {vdd} {tscan/2-tscan/32+tscan/256} 2n 2n {tscan/2-tscan/32-tscan/256-2n} {tscan})
 Rlatch latchsrc latch 100
+Vph1 ph1src 0 pulse(0 {vdd} 0 2n 2n {tscan/2-tscan/32-2n} {tscan})
+Vph1b ph1bsrc 0 pulse({vdd} 0 0 2n 2n {tscan/2-tscan/32-2n} {tscan})
+Rph1 ph1src ph1 100
+Rph1b ph1bsrc ph1b 100
 
-Xladder vrefp vrefn tap0 tap1 tap2 tap3 tap4 tap5 tap6 0 ladder
+Xladder vrefp vrefn tap0 tap1 tap2 tap3 tap4 tap5 tap6 ph1 ph1b vdd 0 ladder
 
 * the flash as load, each comparator on its pair of taps
 Xc0 yp yn tap0 tap6 latch t0 vdd 0 comparator
@@ -33,9 +37,9 @@ set num_threads=1
 save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) i(vrefp)
 tran 2n 6.6u
 
-* taps just before the second evaluation, against 0.6 V + (k - 3) x 28.6 mV x g
+* taps just before the second evaluation, against 0.6 V + (k - 3) x 28.57 mV x g
 let tread = tscan + tscan/2 - tscan/32 + tscan/256 - 1n
-let step = 28.6m*gain
+let step = 28.571m*gain
 meas tran v0 find v(tap0) at=$&tread
 meas tran v1 find v(tap1) at=$&tread
 meas tran v2 find v(tap2) at=$&tread

@@ -30,7 +30,7 @@ Xint1 INP INN VREFP VREFN VCM VCMI SEL SEL SEL SEL SEL SEL SEL V1P V1N VBP VBPC 
 Xint2 V1P V1N VCM VCMI V2P V2N VBP VBPC VBNC VBN P1 P1B P2 P2B P3 P3B P4 P4B RST RSTB vdd 0
 + integrator2
 Xadd INP INN V2P V2N YP YN VCM P1 P1B P2 P2B vdd 0 adder
-Xlad VREFP VREFN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 0 ladder
+Xlad VREFP VREFN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 P1 P1B vdd 0 ladder
 Xcmp0 YP YN TAP0 TAP6 LAT T0 vdd 0 comparator
 Xcmp1 YP YN TAP1 TAP5 LAT T1 vdd 0 comparator
 Xcmp2 YP YN TAP2 TAP4 LAT T2 vdd 0 comparator

@@ -9,25 +9,30 @@ XCun YN ubottomn cap_cmim w=7u l=7u
 XCvn1 YN vbottomn cap_cmim w=7u l=7u
 XCvn2 YN vbottomn cap_cmim w=7u l=7u
 
-* Phase 1: bottom plates to U and V2, from the rising edge of PH1 until PH2 rises. Held
-* this way, Y keeps all of 3 Cu through the comparator decision, which starts after PH1
-* has fallen. With the plates left floating, Y was down to about 35 fF and the kickback
-* of the seven comparators pulled its common mode down by 300 mV.
-* The latch gives both polarities, so PH1B is left unconnected.
-Xsum sum PH2 sumb VDD VSS sg13g2_nor2_1
-Xsumb sumb PH1 sum VDD VSS sg13g2_nor2_1
+* Bottom-plate holds. The bottom plates leave U and V2 when PH1 falls, before LATCH rises, so
+* the comparators kick back into capacitors alone: Y then has the same capacitance at every
+* corner, and the hold capacitors of the ladder are ratioed to it. Left on the mid-rail gates,
+* the plates floated behind them for the first nanoseconds of a decision and Y lost most of its
+* 3 Cu there, by an amount that changed with the corner. V2 gets the smaller hold, since OTA2
+* charges it in every phase 1. Through the decision Y has 114 fF to ground in series.
+XChup ubottomp VSS cap_cmim w=7u l=14u
+XChun ubottomn VSS cap_cmim w=7u l=14u
+XChvp vbottomp VSS cap_cmim w=7u l=7u
+XChvn vbottomn VSS cap_cmim w=7u l=7u
 
-* transmission gates, since U spans 0.3 to 0.9 V; 0.5 um settles a plate in a few ns
-XMupn UP sum ubottomp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMupp UP sumb ubottomp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMunn UN sum ubottomn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMunp UN sumb ubottomn VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMvpn V2P sum vbottomp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMvpp V2P sumb vbottomp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMvnn V2N sum vbottomn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMvnp V2N sumb vbottomn VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* phase 1: bottom plates to U and V2
+* transmission gates, since U spans 0.3 to 0.9 V; at 0.6 V they are 16 kOhm at tt and 184 kOhm
+* at slow_cold (delay_switches), which settles a plate with its hold in 0.4 us
+XMupn UP PH1 ubottomp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMupp UP PH1B ubottomp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMunn UN PH1 ubottomn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMunp UN PH1B ubottomn VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMvpn V2P PH1 vbottomp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMvpp V2P PH1B vbottomp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMvnn V2N PH1 vbottomn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMvnp V2N PH1B vbottomn VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* phase 2: both plates to VCM, same gates
+* phase 2: every plate to VCM, same gates
 XMrupn VCM PH2 ubottomp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMrupp VCM PH2B ubottomp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMrunn VCM PH2 ubottomn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

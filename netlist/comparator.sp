@@ -13,6 +13,15 @@ XM2 left THN tail VSS sg13_lv_nmos w=3u l=0.7u ng=1
 XM3 right INN tail VSS sg13_lv_nmos w=3u l=0.7u ng=1
 XM4 right THP tail VSS sg13_lv_nmos w=3u l=0.7u ng=1
 
+* Kickback neutralisation. LATCH rising puts back on each input about the charge that its gate
+* draws when the tail falls, so the inputs stay near their levels through the decision: a pair
+* pulled down towards its threshold voltage weighs the common mode of its two inputs as much as
+* their difference. 4.1 fF each; at slow_cold they move the threshold scale from 0.90 to 0.94.
+XCnp INP LATCH cap_cmim w=1.6u l=1.6u
+XCnn INN LATCH cap_cmim w=1.6u l=1.6u
+XCtp THP LATCH cap_cmim w=1.6u l=1.6u
+XCtn THN LATCH cap_cmim w=1.6u l=1.6u
+
 * regenerative latch
 * 0.75 um2 each, so their mismatch divided by the pair gain stays below that of the pairs
 XM5 outl outr left VSS sg13_lv_nmos w=1.5u l=0.5u ng=1

@@ -15,7 +15,7 @@ Xint2 V1P V1N VCM VCMI V2P V2N VBP VBPC VBNC VBN P1 P1B P2 P2B P3 P3B P4 P4B RST
 
 Xadd INP INN V2P V2N YP YN VCM P1 P1B P2 P2B VDD VSS adder
 
-Xlad VREFP VREFN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VSS ladder
+Xlad VREFP VREFN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 P1 P1B VDD VSS ladder
 
 * flash: comparator k trips at (k - 3) x 57.1 mV times the adder gain
 Xcmp0 YP YN TAP0 TAP6 LAT T0 VDD VSS comparator
