@@ -1,4 +1,4 @@
-* bootstrap_switch block testbench: gate droop over a precision half period, settling in scan
+* bootstrap_switch block testbench: gate droop over a precision half period, settling and gate stress in scan
 .param scan=1
 .param tscan=3.255u
 
@@ -21,8 +21,8 @@ Xlow inlow outlow ckhold ckbhold vdd 0 bootstrap_switch
 XCloadhigh outhigh 0 cap_cmim w=18.5u l=18.5u
 XCloadlow outlow 0 cap_cmim w=18.5u l=18.5u
 
-* settling: the phase-1 switch samples 0.9 V and the phase-2 switch 0.3 V onto the
-* bottom plates of the seven input units, at scan speed
+* settling and stress: the phase-1 switch samples 0.9 V and the phase-2 switch 0.3 V onto the
+* bottom plates of the seven input units, at scan speed; each swap moves the plate by full scale
 Vph1 ph1src 0 pulse(0 {vdd} 0 2n 2n {tscan/2-tscan/32-2n} {tscan})
 Vph1b ph1bsrc 0 pulse({vdd} 0 0 2n 2n {tscan/2-tscan/32-2n} {tscan})
 Vph2 ph2src 0 pulse(0 {vdd} {tscan/2} 2n 2n {tscan/2-tscan/32-2n} {tscan})
@@ -50,7 +50,7 @@ XCwire bottom 0 cparasitic c=50f
 
 .control
 set num_threads=1
-save v(xhigh.gate) v(xlow.gate) v(inhigh) v(inlow) v(bottom) v(xsample.gate)
+save v(xhigh.gate) v(xlow.gate) v(inhigh) v(inlow) v(bottom) v(xsample.gate) v(xswap.gate) v(inp) v(inn)
 tran 1n 30u
 
 * boosted gate over 26 us of tracking
@@ -80,5 +80,22 @@ meas tran tsettle when error=0.1m fall=1 td=$&t1start
 let settle_ns = (tsettle - t1start)*1e9
 let gate_hold_mv = 1000*ghold
 print error1_mv error2_mv settle_ns gate_hold_mv
+
+* Peak gate-source and gate-drain voltage of both sampling switches from the second clock on,
+* against the 1.6 V of VGS_MAX and VGD_MAX in the kit's model cards. A switch that turns on
+* boosts its gate while the plate still holds the other input.
+let vgs_sample = v(xsample.gate) - v(inp)
+let vgd_sample = v(xsample.gate) - v(bottom)
+let vgs_swap = v(xswap.gate) - v(inn)
+let vgd_swap = v(xswap.gate) - v(bottom)
+let tfirst = tscan
+meas tran vgs1 max vgs_sample from=$&tfirst to=30u
+meas tran vgd1 max vgd_sample from=$&tfirst to=30u
+meas tran vgs2 max vgs_swap from=$&tfirst to=30u
+meas tran vgd2 max vgd_swap from=$&tfirst to=30u
+let vgs_peak_v = max(vgs1, vgs2)
+let vgd_peak_v = max(vgd1, vgd2)
+let stress_v = max(vgs_peak_v, vgd_peak_v)
+print vgs_peak_v vgd_peak_v stress_v
 .endc
 .end

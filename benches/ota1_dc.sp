@@ -3,7 +3,9 @@
 .param scan=0
 .param tclk={scan > 0.5 ? 3.255u : 52.08u}
 .param cf=4.179p
-.param iramp={cf*0.1/(8*tclk)}
+* The ramp moves the differential output by 0.265 V in 8 clocks with the typical Cf, so that the
+* samples a clock still reach 0.22 V at wcs, where Cf is 10 % larger.
+.param iramp={cf*0.1325/(8*tclk)}
 
 * supply, references, bias current
 Vdd vdd 0 {vdd}
@@ -55,7 +57,7 @@ Srop outp vcm rst 0 reset
 Sron outn vcm rst 0 reset
 .model reset sw vt={vdd/2} vh=0 ron=1k roff=1e16
 
-* ramp of the differential output through 0, -0.2, +0.2 and -0.1 V
+* ramp of the differential output through 0, -0.265, +0.265 and -0.13 V
 Iramp 0 sump pwl(0 0 {16*tclk} 0 {16*tclk+1n} {-iramp} {24*tclk} {-iramp} {24*tclk+1n} {iramp}
 + {40*tclk} {iramp} {40*tclk+1n} {-iramp} {52*tclk} {-iramp} {52*tclk+1n} 0)
 Iramn sumn 0 pwl(0 0 {16*tclk} 0 {16*tclk+1n} {-iramp} {24*tclk} {-iramp} {24*tclk+1n} {iramp}
@@ -126,12 +128,30 @@ let cmc_diff_mv = (v(cmc)[i] - $cmc_op)*1000
 echo "vocm_start_mv = $&vocm_start_mv"
 echo "cmc_diff_mv = $&cmc_diff_mv"
 
-* least incremental gain over two-clock windows (50 mV of output) inside each ramp
+* Least incremental gain over two-clock windows inside each ramp (k and k + 2 on the same slope),
+* of those that reach into +-0.2 V of output; the gain counts only when these windows span
+* both -0.2 V and +0.2 V.
+let vod_min_v = vecmin(vod[16,51])
+let vod_max_v = vecmax(vod[16,51])
+echo "vod_min_v = $&vod_min_v"
+echo "vod_max_v = $&vod_max_v"
 let gmin = 1e9
-foreach k 17 18 19 20 21 25 26 27 28 29 30 31 32 33 34 35 36 37 41 42 43 44 45 46 47 48 49
-  let g = (vod[$k+2]-vod[$k])/(vid[$k+2]-vid[$k])
-  if g < gmin
-    let gmin = g
+let reach_low = 0
+let reach_high = 0
+foreach k 16 17 18 19 20 21 24 25 26 27 28 29 30 31 32 33 34 35 36 37 40 41 42 43 44 45 46 47 48 49
+  let low = min(vod[$k], vod[$k+2])
+  let high = max(vod[$k], vod[$k+2])
+  if low < 0.2 & high > -0.2
+    let g = (vod[$k+2]-vod[$k])/(vid[$k+2]-vid[$k])
+    if g < gmin
+      let gmin = g
+    end
+    if low <= -0.2
+      let reach_low = 1
+    end
+    if high >= 0.2
+      let reach_high = 1
+    end
   end
 end
 
@@ -148,7 +168,7 @@ while k < 51
   let k = k + 1
 end
 
-if abs(vocm_start_mv) < 20 & abs(cmc_diff_mv) < 3 & crossings = 2 & gmin > 0
+if abs(vocm_start_mv) < 20 & abs(cmc_diff_mv) < 3 & crossings = 2 & gmin > 0 & reach_low & reach_high
   let gain_db = 20*log10(gmin)
   let offset_mv = offset_sum/2*1000
   echo "gain_db = $&gain_db"
@@ -157,7 +177,7 @@ if abs(vocm_start_mv) < 20 & abs(cmc_diff_mv) < 3 & crossings = 2 & gmin > 0
     echo "noise_uvrms = $noise_uv"
   end
 else
-  echo "no figures: the clocked state is not converged or the ramp is incomplete"
+  echo "no figures: the clocked state is not converged, or the ramp does not span +-0.2 V"
 end
 .endc
 .end

@@ -18,11 +18,14 @@ XP4 p4 IBIAS p3 VSS sg13_lv_nmos w=6u l=1u ng=3
 XP5 VBP SCAN p4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * leg to the vbpc stack
-* half units, 31 nA, and three more switched in by SCAN
+* Half units, and three more switched in by SCAN; the 1u fingers carry 24 nA each rather than 31
+* (narrow width). The cascodes are 0.35u wide, not 1u: in scan VBPC falls to 0.35 V at slow_cold,
+* where 1u cascodes kept only 6 mV above their saturation voltage (blk_bias). At three times the
+* current density the narrow ones sit lower on their sources, which XC1 and XC3 can spare.
 XC1 c1 gate VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-XC2 VBPC IBIAS c1 VSS sg13_lv_nmos w=1u l=1u ng=1
+XC2 VBPC IBIAS c1 VSS sg13_lv_nmos w=0.35u l=1u ng=1
 XC3 c3 gate VSS VSS sg13_lv_nmos w=3u l=4u ng=3
-XC4 c4 IBIAS c3 VSS sg13_lv_nmos w=3u l=1u ng=3
+XC4 c4 IBIAS c3 VSS sg13_lv_nmos w=1.05u l=1u ng=3
 XC5 VBPC SCAN c4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * vbp stack
@@ -49,4 +52,16 @@ XNT VBNC VBNC VBN VSS sg13_lv_nmos w=2.5u l=5u ng=1
 * finger's 2.5u puts VBN 2.5 mV higher, which centres the output common modes against the offset
 * that the CMFB switches add (2 to 6 mV over the corners)
 XMN VBN VBN VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1
+
+* Decoupling and wiring. The lines run across the core to both OTAs and are 0.4 to 1.5 MOhm nodes;
+* VBN is also the refresh reference of both CMFBs, whose switches kick it every clock. 0.49 pF
+* each, to the rail that the line is referred to.
+XDbp VBP VDD cap_cmim w=18u l=18u
+XDbpc VBPC VDD cap_cmim w=18u l=18u
+XDbnc VBNC VSS cap_cmim w=18u l=18u
+XDbn VBN VSS cap_cmim w=18u l=18u
+XWbp VBP VSS cparasitic c=50f
+XWbpc VBPC VSS cparasitic c=50f
+XWbnc VBNC VSS cparasitic c=50f
+XWbn VBN VSS cparasitic c=50f
 .ends bias

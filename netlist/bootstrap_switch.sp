@@ -21,8 +21,11 @@ XMoff off CKB stack VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
 XMoffstack stack CKB VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
 
 * CK high: lift the capacitor onto IN and connect its top to the gate
-* charges about 5 fF of gate in a few ns, and stays weaker than the pull-down pair
-XMconnect gate control top top sg13_lv_pmos w=0.3u l=0.26u ng=1
+* Slow on purpose: the gate boosts over a few nanoseconds, so the plate has followed IN before the
+* gate is fully up. At a full-scale swap the gate-drain voltage of the switch then peaks at 1.28 V
+* at fast_hot; a 0.3u by 0.26u device boosted the gate in 0.3 ns and it peaked at 1.59 V, against
+* the 1.6 V of VGD_MAX in the kit's model cards.
+XMconnect gate control top top sg13_lv_pmos w=0.15u l=2u ng=1
 * weak on purpose: XMstart must overcome it when tracking starts, and it leaks 40 pA
 XMrelease control gate top top sg13_lv_pmos w=0.15u l=1u ng=1
 XMstart control CK bottom VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -33,4 +36,9 @@ XMfollow IN gate bottom VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * VGS of 1.07 V even at slow_cold (250 uA/um at 1.08 V, gmid_nmos_slow_cold): 7 Cu
 * through 1 kOhm settle to 0.1 mV in 20 ns
 XMswitch IN gate OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* wire loads: the gate runs to the switch at the array, the plates of the boost capacitor stay local
+XWgate gate VSS cparasitic c=5f
+XWtop top VSS cparasitic c=3f
+XWbottom bottom VSS cparasitic c=3f
 .ends

@@ -45,4 +45,9 @@ Xbufr reset outr VDD VSS sg13g2_inv_1
 * set-reset latch, set when outl falls
 Xhold OUT reset outb VDD VSS sg13g2_nor2_1
 Xholdb outb set OUT VDD VSS sg13g2_nor2_1
+
+* wire loads: the latch nodes and their buffers are local, OUT runs to the DWA pins
+XWl outl VSS cparasitic c=1f
+XWr outr VSS cparasitic c=1f
+XWo OUT VSS cparasitic c=3f
 .ends

@@ -5,6 +5,10 @@
 Xota SUMN SUMP OUTP OUTN CMC VBP VBPC VBNC VBN VDD VSS ota2
 Xcmfb OUTP OUTN CMC VCM VBN P1 P1B P2 P2B VDD VSS sc_cmfb
 
+* The V1 and VCM sides of the sampling capacitors switch through transmission gates of a 0.5u
+* NMOS and a 1u PMOS. At 0.6 V they are 11 kOhm at tt and 76 kOhm at slow_cold, where the NMOS
+* hardly conducts (delay_switches); a 4 Cu plate then settles in 23 ns.
+
 * side P samples V1N, which sets the sign of V2
 XCfP SUMP OUTP cap_cmim w=7u l=7u
 XCndP0 BNDP ANDP cap_cmim w=7u l=7u
@@ -84,6 +88,7 @@ XMronn OUTN RST VCM VSS sg13_lv_nmos w=0.5u l=0.13u
 XMronp OUTN RSTB VCM VDD sg13_lv_pmos w=1u l=0.13u
 
 * wire loads
+XWcmc CMC VSS cparasitic c=10f
 XWsump SUMP VSS cparasitic c=20f
 XWsumn SUMN VSS cparasitic c=20f
 XWoutp OUTP VSS cparasitic c=30f
