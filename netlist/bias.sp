@@ -54,10 +54,12 @@ XNT VBNC VBNC VBN VSS sg13_lv_nmos w=2.5u l=5u ng=1
 XMN VBN VBN VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1
 
 * Decoupling and wiring. The lines run across the core to both OTAs and are 0.4 to 1.5 MOhm nodes;
-* VBN is also the refresh reference of both CMFBs, whose switches kick it every clock. 0.49 pF
-* each, to the rail that the line is referred to.
-XDbp VBP VDD cap_cmim w=18u l=18u
-XDbpc VBPC VDD cap_cmim w=18u l=18u
+* VBN is also the refresh reference of both CMFBs, whose switches kick it every clock. About
+* 0.5 pF each, to the rail that the line is referred to. VBP and VBPC get inverted PMOS gates
+* (50 um2): with cap_cmim there, the transients of the OTA benches stopped with 'timestep too
+* small' in their first picoseconds at tt and fast_hot, which an ideal capacitor did not do.
+XDbp VDD VBP VDD VDD sg13_lv_pmos w=10u l=5u ng=2
+XDbpc VDD VBPC VDD VDD sg13_lv_pmos w=10u l=5u ng=2
 XDbnc VBNC VSS cap_cmim w=18u l=18u
 XDbn VBN VSS cap_cmim w=18u l=18u
 XWbp VBP VSS cparasitic c=50f
