@@ -31,6 +31,25 @@ Scan bias sixteen times precision
 Bias currents 19 % high
    The NMOS legs copied IBIAS at a different drain voltage. The input stack is cascoded.
 
+ota1_dc measured its gain over +-0.172 V at slow_cold
+   The ramp was sized from the typical Cf, which is 10 % larger at wcs, and the gain windows stopped
+   0.56 clock before each peak, so the bench sampled only +-0.172 V of output at slow_cold against
+   the +-0.2 V of the gain row. The ramp now moves 0.265 V in 8 clocks with the typical Cf, the
+   samples reach +-0.229 V at slow_cold, and the windows are those of the measured output that reach
+   into +-0.2 V. The bench prints the extremes and no gain unless its windows span both -0.2 V and
+   +0.2 V. The least gain over the corners and both speeds is 60.8 dB.
+
+Scan cascodes of the VBPC leg at the edge of saturation at slow_cold
+   In scan VBPC falls to 0.35 V at slow_cold, and the 1u cascodes of its NMOS legs kept 6 mV above
+   their saturation voltage. Narrow cascodes (0.35u) sit lower on their sources and keep 38 mV. A
+   longer cascode did the opposite, since the short device has the higher threshold here.
+
+OTA benches stopped at the start of their transient with cap_cmim on VBP and VBPC
+   With 0.49 pF cap_cmim decoupling on VBP and VBPC, ota2_loop stopped with 'timestep too small'
+   within the first 40 ps of its transient at tt and fast_hot in both speeds; on VBN and VBNC,
+   and as ideal capacitors on VBP and VBPC, it ran. VBP and VBPC are decoupled by inverted PMOS
+   gates instead.
+
 Output common mode 13 mV high
    Charge injection from 0.5 um CMFB switches. Minimum-size switches bring it to 2 to 6 mV.
 
@@ -73,6 +92,13 @@ Comparator hysteresis of 11 mV
 Comparator offset sigma 10.4 mV
    Input pairs of 1 um2 were too small for the 10 mV budget. They are 2.1 um2 now, 6.7 mV sigma.
 
+Bootstrap gate-drain voltage of 1.594 V at fast_hot
+   At each swap the gate boosted in 0.3 ns while the plate still held the other input, so the
+   switch's gate-drain voltage peaked 6 mV under the 1.6 V of VGD_MAX in the kit's model cards. The
+   gate now charges through a 0.15u by 2u PMOS, the plate follows the input before the gate is
+   fully up, and the peak is 1.28 V at fast_hot and 1.31 V at ss, 1.32 V, -40 C, with wire loads on
+   the gate and the boost capacitor. The droop stays at 13.9 mV.
+
 Bootstrap droop of 368 mV at fast_hot
    The gate pull-down leaked about 4 nA; in this kit a long-channel low-voltage NMOS leaks more than a
    minimum-length one. Stacked minimum-length pull-downs, long PMOS devices, a smaller switch (less gate
@@ -82,14 +108,39 @@ DAC break-before-make margin of 0 ns at slow_cold
    The feedback of the non-overlapping driver entered its NOR3 at the fast input. It enters at the
    slowest input now, for 0.19 ns of margin.
 
-Flash thresholds compressed by kickback (open)
-   When LATCH rises, each comparator's tail falls by about 0.6 V and its input pairs pull about 7 fC
-   from their gates. The adder output and the ladder taps move by different amounts, so the outer
-   thresholds come out at about half their design value (errors of up to 67 mV at tt). Capacitors on
-   the taps help at one corner and hurt at the other, and isolating the pairs raised the offset past
-   30 mV. A comparator whose input charge does not change at evaluation, or a preamplifier, is the
-   next step. The loop is less sensitive to it than the flash alone, as quantizer errors are shaped
-   by the loop.
+Flash thresholds compressed by kickback
+   When LATCH rises, each comparator's tail falls by about 0.6 V and its input pairs pull their
+   channel charge from their gates. The adder output and the ladder taps moved by different
+   amounts, so in the flash bench the trip points on U came out at 0.31 to 0.70 of their design
+   values, errors of 105 to 130 % of a step at every corner and both speeds (tt, scan: -305,
+   -120, -52, +2, +52, +120 and +305 mV against 0, +-171, +-343 and +-514 mV). Three changes
+   took them to within 14 % of a step. The taps now leave the string through a minimum
+   transmission gate each when PH1 falls, and hold on 22.3 fF. The adder's bottom plates leave U
+   and V2 at the same edge and hold on their own capacitors (2 Cu for U, 1 Cu for V2), so that Y is
+   a network of capacitors alone through the decision. Each input gate has 4.1 fF to LATCH, which
+   gives back most of the charge that the gate draws.
+
+Tap capacitors matched to 3 Cu expanded the outer thresholds past the input range
+   The first tap isolation held each tap on 67 fF, 2/7 of Y's 3 Cu and wire. Comparators 0 and 6
+   then never tripped inside +-0.66 V at tt in scan. Y's bottom plates stayed on the mid-rail
+   gates of the adder (16 kOhm at tt, 184 kOhm at slow_cold), so they floated for the first
+   nanoseconds of the decision and Y had far less than 3 Cu there. Holding the bottom plates on
+   capacitors gave Y 114 fF in series, and the taps were ratioed to that.
+
+Threshold scale 0.90 at slow_cold
+   With taps and bottom plates held, the thresholds at the comparator inputs came out at 0.99 of
+   the tap differences at fast_hot, 0.97 at tt and 0.90 at slow_cold in scan. After the kick the
+   pairs sit near their threshold voltage, where a comparator weighs the common mode of each pair
+   nearly as much as the difference, and the common modes of Y and the taps part by a few mV. The
+   neutralising capacitors to LATCH keep the inputs near their levels (0.94 at slow_cold), and the
+   ladder's 0.747 centres what is left, with the adder gain (0.706 at fast_hot to 0.741 at
+   slow_cold), over the corners.
+
+The first decision after the operating point
+   In the flash bench the comparator tested in the first clock of each run came out 7 % of its
+   threshold away from the others. At the operating point every tail is fully precharged, so the
+   first decision kicks harder than any later one. Each run now takes one unread decision before
+   its first clock.
 
 Simulation
 ----------
@@ -141,6 +192,15 @@ Settling bench stopped at slow_cold, later at tt
    the slow run stopped at tt instead, 13 us before its end. The cause is the one of the loop runs.
    The bench is now run by junrot.settle, which runs each of its two runs again with other maximum
    steps or trtol when it stops, and prints the reruns.
+
+Flash bench runs stopped with 'timestep too small' at LATCH edges
+   Runs of the flash bench as one deck stopped at a LATCH edge about once in 20 to 60 clocks, at
+   every corner and both speeds, once the taps and the adder's bottom plates floated through the
+   decision. A stop at one edge repeated at trtol 4 and 7 and at every shorter maximum step, and
+   moved with another reltol or integration method; ideal resistors in the ladder and ideal
+   capacitors for cap_cmim did not remove it. The cause is the one of the loop runs. The bench is now
+   run by junrot.flash, one run for each stage of its search, and a stage that stops is run again
+   with another solver setting; the bench prints its reruns.
 
 Series resistors of the bench sources shorted
    ngspice folds case, so the source node ph1 and the pin PH1 were one node, and the 100 Ohm of
