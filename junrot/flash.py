@@ -41,7 +41,8 @@ NAMES = ["vdd", "latch", "u", "yp", "yn"] + [f"t{k}" for k in range(7)]
 # alone often stop at the same edge, since the steps there are set by the breakpoints; another
 # integration method or reltol moves them.
 ATTEMPTS = [(1.0, "trtol=7"), (1.0, "method=trap"), (1.0, "reltol=2e-4"), (0.5, "trtol=4"),
-            (1.0, "maxord=1"), (1.0, "reltol=5e-5")]
+            (1.0, "maxord=1"), (1.0, "reltol=5e-5"), (1.0, "method=trap reltol=2e-4"), (0.7, "maxord=1"),
+            (1.0, "trtol=4 reltol=2e-4"), (0.5, "method=trap")]
 
 
 class FlashError(RuntimeError):
