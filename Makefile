@@ -7,14 +7,14 @@ CONFIG := signoff/junrot.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all loop reference rtl gds tables test pytest signoff lock clean
+.PHONY: all loop reference crossings loop-mismatch rtl gds extract tables test pytest signoff lock clean
 
 all: loop
 
 # Whole loop at tt, precision speed, 0 V input. loop_main is the loop bench's command under a name
 # that no row uses, so the agreement rows, which have no figure yet, do not fail the run. The bench
 # writes its log into the run folder, which is followed here a piece at a time.
-loop: rtl gds
+loop: rtl extract
 	@rm -rf build/loop build/loop.txt
 	@$(SIGNOFF) sim $(CONFIG) loop_main --corner tt --at scan=0 --at vdiff=0 --out build/loop \
 	    > build/loop.txt 2>&1 & pid=$$!; log=; \
@@ -24,8 +24,21 @@ loop: rtl gds
 	wait $$pid; status=$$?; cat build/loop.txt; exit $$status
 
 # first twelve clocks at tt at the loop's settings and at tight ones, codes and integrator outputs compared
-reference: rtl gds
+reference: rtl extract
 	$(SIGNOFF) sim $(CONFIG) loop_reference --corner tt --at scan=0,1 --at vdiff=0.45 -j 2 --out build/reference
+
+# Runs outside CI, recorded in doc/crossings.rst: every block's shortest bench at the crossings of the
+# specification's ranges, and the loop with eight mismatch samples at tt in scan
+CROSSINGS := ss_cold_low_bcs,ff_hot_low,ff_hot_high_wcs,ss_cold_high,sf,fs
+BLOCK_BENCHES := ota1_dc ota1_loop ota2_dc ota2_loop blk_bias blk_bootstrap_switch blk_dac_unit flash settle startup
+
+crossings: rtl extract
+	$(SIGNOFF) sim studies/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	    --out build/crossings
+
+loop-mismatch: rtl extract
+	$(SIGNOFF) sim studies/loop_mismatch.toml loop --corner tt --at scan=1 --at vdiff=-0.45,0.45 --samples 8 \
+	    -j $(JOBS) --out build/loop_mismatch
 
 rtl: build/dwa.vvp
 
@@ -38,6 +51,11 @@ build/dwa.vvp: rtl/dwa.sv
 gds:
 	$(PYTHON) layout/integrator1_core.py build/gds/integrator1_core.gds
 
+# Magic's extraction of the drawn core with its fingers merged, which every loop run simulates
+extract: gds
+	$(SIGNOFF) extract -D merged= signoff/integrator1.toml integrator1_core --to build/extracted/magic
+	$(PYTHON) -m junrot.fingers build/extracted/magic/integrator1_core.spice build/extracted/integrator1_core.merged.spice
+
 tables:
 	$(PYTHON) -m junrot.sizing junrot/tables
 	$(PYTHON) -m junrot.delays junrot/tables
@@ -46,7 +64,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the commit and the state of the tree go beside the reports, for the README's table
-signoff: rtl gds
+signoff: rtl extract
 	$(SIGNOFF) lock
 	mkdir -p build
 	git rev-parse --short HEAD > build/commit

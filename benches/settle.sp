@@ -1,4 +1,4 @@
-* junrot settling: integrator 1 loaded by integrator 2, the adder and the flash, full DAC steps in scan
+* junrot settling: integrator 1 loaded by integrator 2 and the adder, full DAC steps in scan
 * junrot.settle runs this deck as junrot.loop runs the loop deck, once with the phases of scan and
 * once with phases eight times longer, from circuit.sp, piece.sp and state.ic in the run's folder.
 .include circuit.sp
@@ -20,14 +20,10 @@ Xint1 INP INN VREFP VREFN VCM VCMI SEL SEL SEL SEL SEL SEL SEL V1P V1N VBP VBPC 
 Xint2 V1P V1N VCM VCMI V2P V2N VBP VBPC VBNC VBN P1 P1B P2 P2B P3 P3B P4 P4B RST RSTN vdd 0
 + integrator2
 Xadd INP INN V2P V2N YP YN VCM P1 P1B P2 P2B vdd 0 adder
-Xlad VREFP VREFN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 P1 P1B vdd 0 ladder
-Xcmp0 YP YN TAP0 TAP6 LAT T0 vdd 0 comparator
-Xcmp1 YP YN TAP1 TAP5 LAT T1 vdd 0 comparator
-Xcmp2 YP YN TAP2 TAP4 LAT T2 vdd 0 comparator
-Xcmp3 YP YN TAP3 TAP3 LAT T3 vdd 0 comparator
-Xcmp4 YP YN TAP4 TAP2 LAT T4 vdd 0 comparator
-Xcmp5 YP YN TAP5 TAP1 LAT T5 vdd 0 comparator
-Xcmp6 YP YN TAP6 TAP0 LAT T6 vdd 0 comparator
+* the seven comparators' input gates and neutralising capacitors, about 11.4 fF each, in place of
+* the flash, which V1 does not see
+XCyp YP 0 cparasitic c=80f
+XCyn YN 0 cparasitic c=80f
 
 * all seven units flip together every clock, so V1 takes a full DAC step in each phase 1; the
 * selection turns 40 ns after PH2 rises, as the DWA's does
@@ -39,7 +35,6 @@ Rsel sel_s SEL 100
 save all
 tran 1n $&tlen 0 $&tmax
 rusage all
-wrdata codes.txt v(vdd) v(PH2) v(RSTN) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6)
 wrdata settle.txt v(vdd) v(PH1) v(V1P) v(V1N)
 write state.raw
 .endc

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the
-plan and worked concrete cases through it by hand. A second reading of the plan added the reset case at
-the end of the table. Every case below is one that held for the plan as first written. The fix is the one
-the design now carries, and the last column names what shows it in this project.
+plan and worked concrete cases through it by hand. A second reading of the plan added the reset case
+(row 12). The first cut was then read block by block against its own runs, and the plan's budgets were
+worked through again against that cut's netlists and profile; rows 13 on come from those two readings.
+Every case below is one that held for the design or the plan it was found in. The fix is the one the
+design now carries, and the last column names what shows it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +141,108 @@ the design now carries, and the last column names what shows it in this project.
      - `make reference`, which runs the first twelve clocks at the loop's settings and again at
        reltol 1e-4, gear, xtrtol 4 and at most 100 ns a step, and compares codes and phase-end
        integrator outputs
+   * - 16
+     - Kickback from the shared tail of each StrongARM onto the ladder taps and the floating adder output
+       compressed the flash thresholds to a quarter to a half of their value (errors of 105 to 130 % of a
+       step in the flash bench). The quantizer's gain of about three took the loop near instability, with
+       V2 at about +-0.8 V against +-0.13 V, and no row saw it.
+     - serious
+     - Each tap leaves the ladder through a minimum transmission gate that opens when PH1 falls and holds
+       on its own capacitor; the adder's bottom plates leave U and V2 at the same edge and hold on
+       capacitors, so Y is a network of capacitors alone through the decision; 4.1 fF from each
+       comparator input to LATCH gives back the charge that its gate draws. The worst threshold is now
+       within 13.5 % of a step.
+     - flash bench (flash_thresholds, a row of the project's own, both speeds and every corner); the loop's
+       loop_bubbles, loop_v1_swing and loop_v2_swing rows
+   * - 17
+     - One Cu on each threshold input, as the tap isolation was first sized, gives a threshold gate more
+       than twice the capacitance that an input gate sees on Y, so every threshold comes out 1.28 times
+       its value. Matched to Y's 3 Cu instead, the outer comparators never tripped, because Y's bottom
+       plates floated on the adder's mid-rail gates for the first nanoseconds of the decision.
+     - serious
+     - The tap capacitors are ratioed to Y's 114 fF as it stands once its bottom plates hold on their own
+       capacitors, and the ladder is scaled to the adder gain of 0.747.
+     - flash bench at every corner (flash_thresholds)
+   * - 18
+     - No bench saw the thresholds with their real sources: the comparator bench fed Y and the thresholds
+       from ideal sources through 1 kOhm, and the ladder had no tap wire load, although the tap
+       capacitance sets the defect. A model would have taken offsets of a few mV from it and missed 67 mV.
+     - serious
+     - A flash bench: the adder with U through 1 kOhm, the ladder with tap wire loads and the seven
+       comparators clocked as in the loop, a coarse and fine search for each trip point, both speeds.
+     - flash (flash_thresholds) and flash_offset (comparator_offset, 30 samples, sigma within 10 mV)
+   * - 19
+     - ota1_dc sized its ramp from the typical Cf, which is 10 % larger at wcs, and its gain windows
+       stopped short of each peak, so at slow_cold it sampled only +-0.172 V of the +-0.2 V that the gain
+       row names.
+     - serious
+     - The ramp reaches +-0.22 V at wcs, the windows come from the measured output, the bench prints the
+       output's extremes, and it prints no gain unless its windows span both -0.2 V and +0.2 V.
+     - ota1_dc (ota1_gain) at every corner, both bias levels
+   * - 20
+     - The bootstrap gate boosted in about 0.3 ns while the switch's output still held the other input, so
+       the gate-drain voltage peaked at 1.594 V at fast_hot, 6 mV under the model cards' VGS_MAX and
+       VGD_MAX of 1.6 V, with no wire load on the plate.
+     - serious
+     - The gate boosts through a 0.15 um by 2 um PMOS; wire loads on the gate and both plates of the boost
+       capacitor. The peak is now 1.283 V at fast_hot and at most 1.309 V at the crossings.
+     - blk_bootstrap_switch (bootstrap_stress and bootstrap_droop, rows of the project's own), and the
+       crossings of doc/crossings.rst
+   * - 21
+     - In scan at slow_cold the bias composite left VBPC near 0.23 V and the scan cascode legs 6 mV from
+       the edge of saturation, and OTA2's +-0.3 V swing, which asks for more headroom than OTA1's, was
+       measured by nothing.
+     - serious
+     - Narrower scan cascodes (0.35 um), which keep 38 mV at slow_cold; decoupling and wire loads on the
+       four bias lines; an ota2_dc bench by the method of ota1_dc.
+     - blk_bias (every leg's current and headroom), ota2_dc (ota2_gain, a row of the project's own) at
+       every corner and at the crossings
+   * - 22
+     - A codes and power record with five clocks cut out of the window gave a mean code and a power
+       interpolated across the hole, a start-up record cut to 5 of its 24 clocks gave 1 clock, and nothing
+       checked that a piece reached its end.
+     - serious
+     - Every record must reach the end of its run, consecutive PH2 edges must lie one clock apart within
+       1 %, the start-up record must hold every clock of its run, and a piece that ends early is an error.
+     - tests of junrot.measure and junrot.startup with a hole, a short record and a clock of the other
+       speed
+   * - 23
+     - The settling tests did not pin the end of integration: sampling at the end of phase 2, or in the
+       clock before, passed them, since the test's V1 was flat after a fifth of phase 1.
+     - serious
+     - A known-answer case that is still settling when PH1 falls (0.1 % there, under 0.001 % later, 1 % in
+       every other clock) with a jump in phase 2 that must not count.
+     - tests of junrot.settle
+   * - 24
+     - V1 after the first clock, V2's peak, OTA2's time constant and the DAC driver's break-before-make
+       were printed and judged by nothing, and the start-up common mode was watched for only 8 clocks
+       past its limit.
+     - serious
+     - The loop refuses its figures when V1's first step differs from a1 (U - D) of the first code by more
+       than its offset allows, when V1 or V2 leaves its swing at the end of a phase, or when an output
+       common mode lies more than 10 mV from VCM after the 16 clocks of start-up. OTA2's time constant
+       and the DAC's overlap have rows of the project's own.
+     - every loop run; ota2_time_constant and dac_overlap; tests of junrot.measure with a swapped DAC, a
+       step of twice its size and a common mode that leaves the band
+   * - 25
+     - The README named a run that no longer matched the sources, and its generator stamped the checked-out
+       commit rather than the run's.
+     - serious
+     - make signoff records the commit and whether the tree was clean beside the reports, and the
+       README's table is written from them.
+     - junrot.readme, which refuses a missing or garbled record
+   * - 26
+     - Fourteen loop runs at 9 minutes take 7,560 of the roughly 11,000 CPU-seconds that a two-core CI
+       can spend, start-up and settling took 2,780 s in the first cut's CI, and a flash bench sweeping U
+       in 5 mV steps would take about 11,000 s alone.
+     - serious
+     - The flash bench finds each trip point by a coarse staircase and five bisections, and its mismatch
+       run takes one comparator in its flash surroundings; the settling bench drops the flash, which V1
+       does not see; CI prints its total CPU time.
+     - the total CPU printed by .ci/run, against that account in the README
+   * - 27
+     - The per-block budget of 480 MOS left 4 MOS for the flash repair and no room for a DAC steering of
+       both halves, since an NMOS cannot pass 0.9 V nor a PMOS 0.3 V here.
+     - serious
+     - At most 500 MOS: the DAC 84 (12 a unit), the flash with its tap gates 175.
+     - the MOS count by block that every loop run prints

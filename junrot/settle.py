@@ -58,8 +58,7 @@ RUN_CLOCKS = 10
 # Blocks around the core of integrator 1 that the deck instantiates. The analog configuration hands
 # over the drawn core alone, and the deck takes the schematics of the others as its load; the models
 # configuration hands over all of them.
-AROUND = ["ota1", "sc_cmfb", "bootstrap_switch", "dac_unit", "clock_buffers", "bias", "ota2", "adder",
-          "ladder", "comparator"]
+AROUND = ["ota1", "sc_cmfb", "bootstrap_switch", "dac_unit", "clock_buffers", "bias", "ota2", "adder"]
 
 
 def circuit(header, netlist, root=loop.ROOT):
@@ -87,7 +86,7 @@ def run(folder, header, netlist, stretch):
     where.mkdir(parents=True, exist_ok=True)
     tclk = TFAST * stretch
     totals = loop.run_pieces(where, loop.ROOT / "benches" / "settle.sp", circuit(header, netlist), tclk,
-                             settings(tclk), RUN_CLOCKS, ("codes.txt", "settle.txt"), dac=False,
+                             settings(tclk), RUN_CLOCKS, ("settle.txt",), dac=False,
                              dwa=False, report=lambda line: print(f"stretch {stretch}: {line}", flush=True))
     return where / "settle.txt", totals["cpu_s"]
 

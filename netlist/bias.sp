@@ -48,10 +48,11 @@ XN2 VBNC VBPC n1 VDD sg13_lv_pmos w=2.5u l=1u ng=1
 * that far above VBN (0.17 V at fast_hot in precision) for DC gain; the sinks' VDS then exceeds the
 * sink replica's by that nearly constant step at every corner, where it used to swing by +-0.1 V
 XNT VBNC VBNC VBN VSS sg13_lv_nmos w=2.5u l=5u ng=1
-* sink replica: one sink finger of either OTA; VBN is its gate and drain. 2.4u and not the
-* finger's 2.5u puts VBN 2.5 mV higher, which centres the output common modes against the offset
-* that the CMFB switches add (2 to 6 mV over the corners)
-XMN VBN VBN VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1
+* sink replica: one sink finger of either OTA; VBN is its gate and drain. 2.55u and not the
+* finger's 2.5u puts VBN about 1.5 mV lower, which centres the output common modes against the offset
+* that the CMFB switches and the drawn core add (output common modes of integrator 1 3 to 9 mV
+* low at 2.4u, in the loop on the extracted core)
+XMN VBN VBN VSS VSS sg13_lv_nmos w=2.55u l=4u ng=1
 
 * Decoupling and wiring. The lines run across the core to both OTAs and are 0.4 to 1.5 MOhm nodes;
 * VBN is also the refresh reference of both CMFBs, whose switches kick it every clock. About

@@ -94,7 +94,8 @@ def test_circuit_takes_the_missing_blocks_from_their_schematics(tmp_path):
     text = circuit(tmp_path / "header.spice", netlist)
     included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert str(netlist) in included
-    assert any(path.endswith("netlist/comparator.sp") for path in included)
+    assert any(path.endswith("netlist/adder.sp") for path in included)
+    assert not any(path.endswith("netlist/comparator.sp") for path in included)
     assert any(path.endswith("netlist/sc_cmfb.sp") for path in included)
     assert not any(path.endswith("netlist/ota2.sp") for path in included)
     assert not any(path.endswith("netlist/integrator1_core.sp") for path in included)
