@@ -63,13 +63,17 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the commit and the state of the tree go beside the reports, for the README's table
+# The commit and the state of the tree go beside the reports, for the README's table. The
+# configurations run side by side, since the analog one alone keeps only three cores busy.
 signoff: rtl extract
 	$(SIGNOFF) lock
 	mkdir -p build
 	git rev-parse --short HEAD > build/commit
 	if [ -z "$$(git status --porcelain)" ]; then echo clean; else echo modified; fi > build/tree
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
+	pids=; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config -j $(JOBS) > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; exit $$status
 
 test: pytest signoff
 

@@ -72,6 +72,16 @@ Output common modes 4 to 13 mV off, and slow start-up at fast_hot in scan
    speeds. Half-size shorted dummies on the top switches took OTA1's spread over the corners from
    4.7 to 3.5 mV in its bench; they were left out, since that does not move the start-up count.
 
+Output common mode of integrator 1 9.4 mV low in scan on the extracted core
+   The first loop runs on the extracted core, with the repaired flash and bias, ended every phase 1
+   with the output common mode of integrator 1 9.4 mV below VCM at tt in scan (loop and startup
+   benches), 0.6 mV inside the band that the startup row and the loop's own check allow, and 3 to
+   5 mV below at the other corners. The sink replica in bias was widened from 2.4 um to 2.55 um,
+   which lowers VBN and with it the level that both CMFBs settle their outputs to. The startup
+   bench then ends between -5.3 and +1.9 mV for integrator 1 and -0.7 and +6.8 mV for integrator 2
+   at every corner and both speeds. We did not separate the share of the drawn core from that of
+   the bias changes.
+
 OTA benches stopped with 'timestep too small'
    After the bias change the transient of ota1_loop stopped at tt in both speeds, and ota2_loop at tt
    in scan. The benches opened their servo before the transient, so the transient's own operating
@@ -288,6 +298,13 @@ CMFB nets joined to the cascode sources
    The first LVS found 43 nets in the layout against 45 in the schematic. The drawing named the
    CMFB's refresh capacitor nodes TOPP and TOPN, the names of OTA1's cascode sources, so the script
    wired them together. The CMFB's own nets are CTOPP, CTOPN, CBOTP and CBOTN in the drawing now.
+
+Extracted core a tenth dearer to simulate
+   Magic writes every finger as a transistor of its own, so the extracted core held 70 MOS where
+   its schematic has 23, and the loop 540 instead of 493. Every loop run pays for each instance at
+   every Newton iteration. make extract now merges the fingers of each transistor back into one
+   device (junrot.fingers), and signoff checks that netlist against the schematic and Magic's
+   capacitance before any run uses it.
 
 Settling error of 0.34 % on the first extraction
    The first extracted core gave 0.336 % at tt in scan, against 0.0048 % on the schematic and a
