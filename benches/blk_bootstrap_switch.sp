@@ -22,21 +22,21 @@ XCloadhigh outhigh 0 cap_cmim w=18.5u l=18.5u
 XCloadlow outlow 0 cap_cmim w=18.5u l=18.5u
 
 * settling and stress: the phase-1 switch samples 0.9 V and the phase-2 switch 0.3 V onto the
-* bottom plates of the seven input units, at scan speed; each swap moves the plate by full scale
+* bottom plates of the seven input units, at scan speed; each swap moves the plate by full scale.
+* The switches take their clocks from the NOR latch of clock_buffers, as in integrator 1, since
+* the boost races the slower, non-overlapping edges of P1D and P2D; sharp complementary clocks
+* from sources hid a boost that stalled at slow_cold in the loop.
 Vph1 ph1src 0 pulse(0 {vdd} 0 2n 2n {tscan/2-tscan/32-2n} {tscan})
-Vph1b ph1bsrc 0 pulse({vdd} 0 0 2n 2n {tscan/2-tscan/32-2n} {tscan})
 Vph2 ph2src 0 pulse(0 {vdd} {tscan/2} 2n 2n {tscan/2-tscan/32-2n} {tscan})
-Vph2b ph2bsrc 0 pulse({vdd} 0 {tscan/2} 2n 2n {tscan/2-tscan/32-2n} {tscan})
-Rph1 ph1src ph1 100
-Rph1b ph1bsrc ph1b 100
-Rph2 ph2src ph2 100
-Rph2b ph2bsrc ph2b 100
+Rph1 ph1src ph1pin 100
+Rph2 ph2src ph2pin 100
+Xclk ph1pin ph2pin 0 0 0 vdd 0 p1 p1b p2 p2b ph1 ph2 p2e p3 p3b p4 p4b lat rst scanb vdd 0 clock_buffers
 Vinp inpsrc 0 0.9
 Vinn innsrc 0 0.3
 Rinp inpsrc inp 1k
 Rinn innsrc inn 1k
-Xsample inp bottom ph1 ph1b vdd 0 bootstrap_switch
-Xswap inn bottom ph2 ph2b vdd 0 bootstrap_switch
+Xsample inp bottom ph1 ph2 vdd 0 bootstrap_switch
+Xswap inn bottom ph2 ph1 vdd 0 bootstrap_switch
 XCu1 vcmi bottom cap_cmim w=7u l=7u
 XCu2 vcmi bottom cap_cmim w=7u l=7u
 XCu3 vcmi bottom cap_cmim w=7u l=7u

@@ -109,6 +109,19 @@ Bootstrap gate-drain voltage of 1.594 V at fast_hot
    fully up, and the peak is 1.28 V at fast_hot and 1.31 V at ss, 1.32 V, -40 C, with wire loads on
    the gate and the boost capacitor. The droop stays at 13.9 mV.
 
+Bootstrap gate stalled at 1.27 V at slow_cold in scan
+   With the slower XMconnect of the repair above, the mean code at slow_cold in scan came out
+   13.6 mV off at -0.45 V (CI run of 46c8376). In about half the clocks the switch that takes the
+   0.825 V input to the N array's bottom plate boosted its gate to only 1.25 to 1.32 V, so the plate
+   reached 0.73 V instead of 0.825 V and V1's input step fell from 108 to about 98 mV. XMstart, whose
+   gate is CK, loses its drive as the bottom plate rises towards IN (0.25 V of VGS at 0.825 V in and
+   1.08 V of supply), and the control node rose back to the top plate before the slow XMconnect had
+   lifted the gate, so the gate stayed part-way up. An NMOS from the control node to the bottom plate
+   with its gate on the boosted gate (XMhold) now keeps XMconnect on once the gate has started to
+   rise. The input step is 108.15 mV with 0.03 mV spread over 17 clocks in the same run. The block
+   bench now takes its clocks from the NOR latch of clock_buffers, as the loop does, but at 0.9 V in
+   it did not show the stall of the old switch, which needs the race that the loop's clocks give.
+
 Bootstrap droop of 368 mV at fast_hot
    The gate pull-down leaked about 4 nA; in this kit a long-channel low-voltage NMOS leaks more than a
    minimum-length one. Stacked minimum-length pull-downs, long PMOS devices, a smaller switch (less gate

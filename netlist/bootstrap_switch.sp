@@ -29,6 +29,10 @@ XMconnect gate control top top sg13_lv_pmos w=0.15u l=2u ng=1
 * weak on purpose: XMstart must overcome it when tracking starts, and it leaks 40 pA
 XMrelease control gate top top sg13_lv_pmos w=0.15u l=1u ng=1
 XMstart control CK bottom VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Holds XMconnect on once the gate is up. XMstart alone loses its drive as the bottom plate rises
+* towards IN, so with the slow XMconnect at slow_cold and 0.825 V in, the control node rose back to
+* the top plate and left the gate boosted to only 1.27 V, short of IN by half a volt of VGS.
+XMhold control gate bottom VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * only drives the boost capacitor; small for low gate tunnelling
 XMfollow IN gate bottom VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
