@@ -184,8 +184,10 @@ design now carries, and the last column names what shows it in this project.
        the gate-drain voltage peaked at 1.594 V at fast_hot, 6 mV under the model cards' VGS_MAX and
        VGD_MAX of 1.6 V, with no wire load on the plate.
      - serious
-     - The gate boosts through a 0.15 um by 2 um PMOS; wire loads on the gate and both plates of the boost
-       capacitor. The peak is now 1.283 V at fast_hot and at most 1.309 V at the crossings.
+     - The gate boosts through a 0.15 um by 2 um PMOS, and an NMOS on the boosted gate holds that PMOS on,
+       since the slower boost alone stalled part-way at slow_cold in the loop; wire loads on the gate and
+       both plates of the boost capacitor. The peak is now 1.28 V at fast_hot and at most 1.304 V at the
+       crossings.
      - blk_bootstrap_switch (bootstrap_stress and bootstrap_droop, rows of the project's own), and the
        crossings of doc/crossings.rst
    * - 21

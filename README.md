@@ -47,25 +47,42 @@ From `signoff run signoff/junrot.toml` on commit 2b9c235. 'On the schematic' mar
 
 <!-- end of results -->
 
-Every transistor run of that signoff run gave its figure. The commits after it change only this
-file and how junrot.settle assembles its deck, into the same text. The twelve mean-code points lie
-between -0.124 and +0.495 mV and the output common modes settle in 2 to 4 clocks at every corner and
-both speeds.
+RUN_NOTES
 
 ## Use
 
+The main job and the tests:
+
 | Command | What it does |
 |---|---|
-| `make` | runs the whole loop at transistor level at tt, precision speed, 0 V input, shows it a piece at a time and prints the mean-code error and the power |
+| `make` | runs the whole loop at transistor level at tt, precision speed, 0 V input, shows it a piece at a time and ends with the mean-code error and the power |
+| `make test` | what CI runs: the unit tests, the RTL build, the layout and its extraction, and `signoff run` of both configurations in signoff/ |
+
+Other targets:
+
+| Command | What it does |
+|---|---|
 | `make gds` | draws the core of integrator 1 into build/gds/integrator1_core.gds |
+| `make extract` | extracts it with Magic through `signoff extract` and merges each transistor's fingers into one device |
 | `make reference` | runs the first twelve clocks at tt, both speeds, at the loop's settings and at tight ones, and compares the codes and the integrator outputs |
-| `make test` | what CI runs: the unit tests, the RTL build and `signoff run signoff/junrot.toml` |
+| `make crossings` | runs every block's shortest bench at the crossings of the supply, temperature and passive ranges |
+| `make loop-mismatch` | runs the loop at tt in scan at -0.45 V and +0.45 V with eight mismatch samples |
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice 45, Icarus Verilog and the IHP SG13G2 kit in `$PDK_ROOT`. The layout needs gdstk (`pip install gdstk`)
-and KLayout, as a Python with its module named by `PYTHON_EXE` or else as the `klayout` command. The last line of `signoff run` gives the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+ngspice 45, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 kit in `$PDK_ROOT`, and gdstk
+and NumPy from the Python package registry. The last line of `signoff run` gives the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/simulation.md | how the loop is simulated, its settings and its CPU cost |
+| doc/layout.md | the drawn core of integrator 1, its array map and its checks |
+| doc/crossings.rst | the block benches at the crossings and the loop with mismatch |
+| doc/design_review.rst | the faults found in the plan and in the first cut, and what covers each |
+| doc/failures.rst | design failures met on the way, with their causes and fixes |
 
 ## Ports
 

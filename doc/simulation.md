@@ -1,7 +1,7 @@
 # How the loop is simulated
 
 The loop bench (`junrot.loop` around benches/loop.sp) simulates every transistor of the modulator,
-485 MOS, with the DWA register running as RTL in Icarus through ngspice's d_cosim. It runs the 163
+497 MOS (with the drawn core of integrator 1 extracted), with the DWA register running as RTL in Icarus through ngspice's d_cosim. It runs the 163
 clocks (2.5 of reset, 32 to settle, 128 measured) in pieces of eight clocks, each in a folder of its
 own. The committed deck includes three small files from that folder: circuit.sp (models and cells),
 piece.sp (the piece's times and the simulator settings) and state.ic (the node voltages that the
@@ -26,28 +26,54 @@ ngspice sometimes gives up on a time step at a phase edge, since the kit's OSDI 
 next Newton guess from the iterate that failed. The rawfile then still holds every accepted point,
 so the piece goes on from the last one with the same settings, as a new piece would (a split, which
 the bench counts). Nothing is simulated twice. The start-up bench runs the same way, and the
-settling bench runs its committed deck from two folders with a piece.sp each.
+settling bench runs its committed deck from two folders with a piece.sp each. The settling bench
+leaves out the flash, which V1 does not see, and loads Y with the comparators' input capacitance.
 
 `make reference` shows what the settings cost in accuracy: the first twelve clocks at the loop's
-settings against the same clocks at reltol 1e-4, gear, trtol 4 and at most 100 ns a step. In scan
-at tt the ten codes agree, and V1 and V2 agree within 0.25 mV and 0.20 mV at the end of every
-phase 1. In precision the first two codes agree, with V1 within 11 uV and V2 within 0.17 mV, and the third
-differs in T4, whose input lay 33.5 mV below its ladder threshold in both runs. That decision is
-taken against a threshold that the comparators' kickback has moved (flash thresholds compressed by
-kickback, under design failures), and the two step controls resolve the kickback differently.
-After it the two runs follow different codes (six of the ten differ).
+settings against the same clocks at reltol 1e-4, gear, trtol 4 and at most 100 ns a step.
+REFERENCE_NOTES
 
-| Loop run (schematic, this machine shared with other runs) | Precision, tt, 0.45 V | Precision, tt, 0 V (`make`) | Precision, fast_hot, 0.45 V | Precision, slow_cold, 0.45 V | Scan, tt, 0.45 V |
-|---|---|---|---|---|---|
-| CPU | 1124 s | 967 s | 1069 s | 1417 s | 900 s |
-| time points, rejected points and Newton iterations a clock | 440, 62, 2124 | 434, 59, 1852 | 429, 57, 1701 | 466, 76, 2946 | 331, 32, 1676 |
-| splits | 5 | 1 | 0 | 10 | 5 |
-| mean-code error | +0.165 mV | -0.082 mV | +1.154 mV | +0.330 mV | +0.247 mV |
+## What a run costs
 
-An eight-clock piece of the first cut took 15.5 s a clock on the machine while these runs were
-made, against 9.45 s on a quiet machine. Scaled by that ratio, or by the first cut's 4.5 us per
-MOS and Newton iteration, a run on a quiet machine comes to 550 to 600 s in scan and 590 to 1050 s
-in precision, against a budget of 540 s. Each of the six edges of a clock still costs about twenty
-time points and the breakpoints about forty more, the 1 us maximum step adds 52 points a clock in
-precision, and a piece in which ngspice gives up on a step takes two to three times the Newton
-iterations of the others before it stops.
+The MOS count by block, as every loop run prints it, against the budget of the plan:
+
+| Block | First cut | Now | Budget |
+|---|---|---|---|
+| integrator 1 (OTA1, CMFB, switches, four bootstrapped switches) | 77 | 81 | 80 |
+| DAC (seven units; the shared generator is in the clock block) | 196 | 84 | 84 |
+| flash (seven comparators, tap gates) | 161 | 175 | 175 |
+| integrator 2 | 65 | 65 | 65 |
+| clocks | 36 | 36 | 36 |
+| adder | 28 | 20 | 28 |
+| bias | 20 | 22 | 20 |
+| DWA pins | 64 | 14 | 14 |
+| total | 647 | 497 | 500 |
+
+One clock of the loop, against the profile of the first cut (one eight-clock piece at tt, 0.45 V,
+on a quiet machine). The present figures are the means over whole runs of the CI run of 46c8376, on
+the extracted core, eight runs at a time on the eight cores of this machine:
+
+| | First cut, precision | First cut, scan | Now, precision | Now, scan |
+|---|---|---|---|---|
+| CPU a clock | 10.7 s | 9.45 s | 5.7 to 6.7 s | 4.6 to 5.3 s |
+| accepted and rejected points a clock | 894 and 114 | 435 and 130 | 412 to 446 and 52 to 68 | 333 to 346 and 30 to 38 |
+| Newton iterations a clock | 3662 | 2875 | 1605 to 2064 | 1287 to 1593 |
+| whole run of 163 clocks | 2680 to 4010 s | 1760 to 2320 s | 935 to 1087 s | 749 to 867 s |
+| reruns or splits a run | up to 16 reruns | | 0 to 6 splits | 0 to 3 splits |
+
+The budget of 540 s a run is still missed, by 39 to 61 % in scan and by 73 to 101 % in precision.
+Each of the six edges of a clock costs about forty points, most of them within a few nanoseconds of
+the edge where every switch, gate and comparator moves at once, and the breakpoints through the
+rises of PH1, PH2 and LATCH add about forty more; in precision the 1 us maximum step adds 52. Device
+load stays at 87 to 89 % of the CPU and grows with the MOS count, so what is left to take is either
+more devices out of the loop (the comparators' set-reset latches and buffers are 84 MOS) or fewer
+points at the edges.
+
+## CI account
+
+The CI run of 46c8376 took 2186 s of wall time on eight cores and 16,624 s of CPU in all. The
+fourteen loop runs took 12,840 s of it, the start-up runs 722 s, the settling runs of both
+configurations about 760 s, the flash bench 718 s and the comparator's 30 mismatch samples 997 s;
+the OTA and block benches, the layout checks and the planted faults take the rest. On a machine of
+two cores the same run would need about 139 minutes against CI's 120, so the account of about
+11,000 CPU-seconds is missed by about half, and the loop runs alone exceed it.
