@@ -119,4 +119,68 @@ samples, through studies/loop_mismatch.toml. The offset of OTA1 and the mismatch
 DAC arrays reach the mean code unshaped, apart from what the DWA's rotation shapes, so this is
 where matching matters most for the mean-code row.
 
-MISMATCH_RESULTS
+Loop runs of the schematic around the extracted core, studies/loop_mismatch.toml at tt in scan on
+the circuit of d93c86c (the nominal run and eight samples at each input; the runs at +0.45 V were
+repeated in full in one `signoff sim` run, and samples 1 to 5 gave the same codes as before). The
+mean of the two errors is the part that acts as an input offset, half their difference the part
+that acts as a gain error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - error at -0.45 V
+     - error at +0.45 V
+     - offset part
+     - gain part
+   * - nominal
+     - +0.37 mV
+     - -0.21 mV
+     - +0.08 mV
+     - -0.29 mV
+   * - 1
+     - -1.69 mV
+     - -2.60 mV
+     - -2.14 mV
+     - -0.45 mV
+   * - 2
+     - -0.66 mV
+     - -1.15 mV
+     - -0.91 mV
+     - -0.25 mV
+   * - 3
+     - +1.03 mV
+     - 0.00 mV
+     - +0.52 mV
+     - -0.52 mV
+   * - 4
+     - +1.07 mV
+     - +0.49 mV
+     - +0.78 mV
+     - -0.29 mV
+   * - 5
+     - +0.62 mV
+     - -0.12 mV
+     - +0.25 mV
+     - -0.37 mV
+   * - 6
+     - -1.32 mV
+     - -1.69 mV
+     - -1.50 mV
+     - -0.19 mV
+   * - 7
+     - +2.60 mV
+     - +1.69 mV
+     - +2.14 mV
+     - -0.45 mV
+   * - 8
+     - +0.78 mV
+     - +0.74 mV
+     - +0.76 mV
+     - -0.02 mV
+
+Every sample stays within the +-4 mV of the mean-code row; the worst is 2.60 mV (samples 1 and 7).
+The offset part has a standard deviation of about 1.3 mV over the eight samples, near OTA1's own
+(ota1_dc's 30 samples give 3.29 mV at three sigma), so OTA1's input pair sets it. No sample had a
+bubble, V2 stayed within 188 mV, and a run took 635 to 824 s of CPU with three to eight runs at a
+time on the eight cores.

@@ -47,7 +47,11 @@ From `signoff run signoff/junrot.toml` on commit 2b9c235. 'On the schematic' mar
 
 <!-- end of results -->
 
-RUN_NOTES
+The table above is the one that the generator wrote from the last run recorded in build/; it names
+that run's commit. Only a last line SIGNOFF PASS from `signoff run` is a sign-off; junrot's
+configuration ends SIGNOFF OPEN while the rows in signoff/pending (the model, agreement, noise, INL
+and DWA rows) stay unjudged. The core of integrator 1 is signed off on its own in
+signoff/integrator1.toml, and every loop, settling and start-up run uses its extraction.
 
 ## Use
 

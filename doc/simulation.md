@@ -31,7 +31,23 @@ leaves out the flash, which V1 does not see, and loads Y with the comparators' i
 
 `make reference` shows what the settings cost in accuracy: the first twelve clocks at the loop's
 settings against the same clocks at reltol 1e-4, gear, trtol 4 and at most 100 ns a step.
-REFERENCE_NOTES
+The run of fe3b7fe at tt, 0.45 V, the first twelve clocks (ten codes after the release):
+
+| | Precision | Scan |
+|---|---|---|
+| codes that differ from the tight run | 0 of 10 | 0 of 10 |
+| largest difference of V1 at a phase end | 0.024 mV | 0.063 mV |
+| largest difference of V2 at a phase end | 0.32 mV | 1.31 mV |
+| points a clock, loop settings and tight | 437 and 1260 | 340 and 799 |
+
+A difference of 1.3 mV on V2 is 0.2 % of a threshold step on X, so no code moved. Twelve clocks
+show that the settings move no decision near the start; they do not bound the mean code over the
+whole run, which the model's agreement rows are to judge.
+
+A trial outside CI with one mark per rise (corners every 0.5 ns) took 284 points a clock in scan
+with no code changed over the same twelve clocks, but in precision ngspice gave up once within
+twelve clocks at tt and the failed step cost 2000 iterations a clock in that piece; it is not in
+the deck.
 
 ## What a run costs
 
