@@ -18,32 +18,50 @@ averaging, so unit mismatch is shaped out of the signal band. It runs from one 1
 
 <!-- results: written by python3 -m junrot.readme from the signoff run; do not edit -->
 
-From `signoff run signoff/junrot.toml` on commit 2b9c235. 'On the schematic' marks a figure from transistor netlists without layout; rows judged on the model have no figure until the model exists.
+From `signoff run` of both configurations on commit f54723b, a clean tree. Rows judged on the model or the logic have no figure until those are built.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Triangular-weighted mean code over 128 clocks after 32, minus the differential input, at -0.45 V and +0.45 V, both speeds (transistors) | at least -4, at most 4 | 0.4945 | mV | fast_hot scan=0 vdiff=0.45 | met on the schematic |
-| Mean-code error at 0 V, both speeds (transistors) | at least -4, at most 4 | 0.16484 | mV | tt scan=1 vdiff=0 | met on the schematic |
-| Model mean code minus transistor mean code, at the mean_code points (model against transistors) | at least -1, at most 1 |  | mV |  | not measured |
-| Model mean code minus transistor mean code at 0 V (model against transistors) | at least -1, at most 1 |  | mV |  | not measured |
-| First-OTA input offset, mean plus and minus 3 sigma of 30 mismatch samples, before any correction (transistors) | at least -8, at most 8 | 2.6217 | mV | tt, 3sigma of 30 samples | met on the schematic |
-| First-OTA DC gain, least value over +-0.2 V differential output, both bias levels (transistors) | at least 55 | 60.796 | dB | fast_hot scan=1 | met on the schematic |
-| First-integrator error at the end of integration, as a share of a full DAC step, scan speed (extracted transistors) | at most 0.05 | 0.01051 | % | tt scan=1 | met on the schematic |
-| Input-referred noise from 0.1 to 18.75 Hz, flicker included, precision speed (model; an estimate from .noise plus kT/C) | at most 30 |  | uVrms |  | not measured |
-| Input-referred noise, stretch goal (model) | at most 15 |  | uVrms |  | not measured (stretch) |
-| DC INL over 33 input levels after a best-fit line, rotation active, both speeds (model) | at most 150 |  | uV |  | not measured |
-| Precision-speed power from every supply and reference, ladder included (transistors) | at most 12 | 3.0368 | uW | tt scan=0 vdiff=0 | met on the schematic |
-| Scan-speed power, stretch goal (transistors) | at most 30 | 10.927 | uW | tt scan=1 vdiff=0 | met on the schematic (stretch) |
-| First integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 74.147 | deg | fast_hot scan=1 | met on the schematic |
-| First integrator, common-mode loop phase margin (transistors) | at least 45 | 84.033 | deg | slow_cold scan=1 | met on the schematic |
-| Second integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 87.143 | deg | fast_hot scan=1 | met on the schematic |
-| Second integrator, common-mode loop phase margin (transistors) | at least 45 | 76.49 | deg | slow_cold scan=1 | met on the schematic |
-| Clocks after the supply ramp until both integrators' output common modes stay within 10 mV of VCM (transistors) | at most 16 | 4 | clocks | tt scan=0 | met on the schematic |
-| DWA logic, failed checks of its self-checking bench around the reference model | at most 0 |  | checks |  | not measured |
-| DWA logic, outputs still unknown after reset in Icarus | at most 0 |  | bits |  | not measured |
-| DWA logic after the stock OpenROAD flow, worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured |
-| DWA logic after the stock OpenROAD flow, worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured |
-| DWA logic after the stock OpenROAD flow, routing violations | at most 0 |  | violations |  | not measured |
+signoff/junrot.toml, kind models:
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| Triangular-weighted mean code over 128 clocks after 32, minus the differential input, at -0.45 V and +0.45 V, both speeds (transistors) | at least -4, at most 4 | 0.41209 | mV | fast_hot scan=1 vdiff=-0.45 | met on the schematic | schematic, extracted core of integrator 1 |
+| Mean-code error at 0 V, both speeds (transistors) | at least -4, at most 4 | -0.041209 | mV | tt scan=0 vdiff=0 | met on the schematic | schematic, extracted core of integrator 1 |
+| Model mean code minus transistor mean code, at the mean_code points (model against transistors) | at least -1, at most 1 |  | mV |  | not measured | schematic, extracted core of integrator 1 |
+| Model mean code minus transistor mean code at 0 V (model against transistors) | at least -1, at most 1 |  | mV |  | not measured | schematic, extracted core of integrator 1 |
+| First-OTA input offset, mean plus and minus 3 sigma of 30 mismatch samples, before any correction (transistors) | at least -8, at most 8 | 3.2932 | mV | tt, 3sigma of 30 samples | met on the schematic | schematic |
+| First-OTA DC gain, least value over +-0.2 V differential output, both bias levels (transistors) | at least 55 | 60.839 | dB | fast_hot scan=1 | met on the schematic | schematic |
+| First-integrator error at the end of integration, as a share of a full DAC step, scan speed (extracted transistors) | at most 0.05 | 0.00886 | % | slow_cold scan=1 | met on the schematic | schematic, extracted core of integrator 1 |
+| Input-referred noise from 0.1 to 18.75 Hz, flicker included, precision speed (model; an estimate from .noise plus kT/C) | at most 30 |  | uVrms |  | not measured | model |
+| Input-referred noise, stretch goal (model) | at most 15 |  | uVrms |  | not measured (stretch) | model |
+| DC INL over 33 input levels after a best-fit line, rotation active, both speeds (model) | at most 150 |  | uV |  | not measured | model |
+| Precision-speed power from every supply and reference, ladder included (transistors) | at most 12 | 3.3735 | uW | tt scan=0 vdiff=0 | met on the schematic | schematic, extracted core of integrator 1 |
+| Scan-speed power, stretch goal (transistors) | at most 30 | 11.177 | uW | tt scan=1 vdiff=0 | met on the schematic (stretch) | schematic, extracted core of integrator 1 |
+| First integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 74.181 | deg | fast_hot scan=1 | met on the schematic | schematic |
+| First integrator, common-mode loop phase margin (transistors) | at least 45 | 85.373 | deg | slow_cold scan=1 | met on the schematic | schematic |
+| Second integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 87.144 | deg | fast_hot scan=1 | met on the schematic | schematic |
+| Second integrator, common-mode loop phase margin (transistors) | at least 45 | 77.98 | deg | slow_cold scan=1 | met on the schematic | schematic |
+| Clocks after the supply ramp until both integrators' output common modes stay within 10 mV of VCM (transistors) | at most 16 | 5 | clocks | slow_cold scan=1 | met on the schematic | schematic, extracted core of integrator 1 |
+| DWA logic, failed checks of its self-checking bench around the reference model | at most 0 |  | checks |  | not measured | logic |
+| DWA logic, outputs still unknown after reset in Icarus | at most 0 |  | bits |  | not measured | logic |
+| DWA logic after the stock OpenROAD flow, worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured | logic |
+| DWA logic after the stock OpenROAD flow, worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured | logic |
+| DWA logic after the stock OpenROAD flow, routing violations | at most 0 |  | violations |  | not measured | logic |
+| Codes that are no thermometer, at the mean_code points, over the 160 clocks after the release (transistors) | at most 0 | 0 | codes | tt scan=0 vdiff=-0.45 | met on the schematic | schematic, extracted core of integrator 1 |
+| Largest differential V1 at the end of a phase after the release, at the mean_code points, against OTA1's swing (transistors) | at most 200 | 147.95 | mV | slow_cold scan=1 vdiff=0.45 | met on the schematic | schematic, extracted core of integrator 1 |
+| Largest differential V2 at the end of a phase after the release, at the mean_code points, against OTA2's swing (transistors) | at most 300 | 145.04 | mV | slow_cold scan=1 vdiff=-0.45 | met on the schematic | schematic, extracted core of integrator 1 |
+| DAC units on their phase generator, charge that passes through both switches of a plate at once in one clock, summed over six plates, selection changes included, scan speed (transistors) | at most 1 | 0.017329 | fC | fast_hot | met on the schematic | schematic |
+| Flash trip points on U through the adder and the ladder, worst error as a share of the 171.4 mV step, both speeds (transistors) | at most 25 | 13.5 | % | slow_cold scan=1 | met on the schematic | schematic |
+| Middle comparator of the flash, offset at its inputs, sigma of 30 mismatch samples, scan speed (transistors) | at most 10 | 7.7749 | mV | tt scan=1, sigma of 30 samples | met on the schematic | schematic |
+| Second-OTA DC gain, least value over +-0.3 V differential output, both bias levels (transistors) | at least 40 | 60.399 | dB | fast_hot scan=1 | met on the schematic | schematic |
+| Second integrator, closed-loop time constant in phase 1, scan speed (transistors) | at most 250 | 186.43 | ns | fast_hot scan=1 | met on the schematic | schematic |
+| Bootstrapped sampling switch, peak gate-source or gate-drain voltage over a full-scale swap, against VGS_MAX and VGD_MAX (transistors) | at most 1.6 | 1.2775 | V | fast_hot | met on the schematic | schematic |
+| Bootstrapped sampling switch, gate droop over a precision half period (transistors) | at most 20 | 15.029 | mV | fast_hot | met on the schematic | schematic |
+
+signoff/integrator1.toml, kind analog:
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| First-integrator error at the end of integration, as a share of a full DAC step, scan speed (extracted transistors) | at most 0.05 | 0.00886 | % | slow_cold scan=1 | met | extracted core |
 
 <!-- end of results -->
 
