@@ -121,7 +121,7 @@ where matching matters most for the mean-code row.
 
 Loop runs of the schematic around the extracted core, studies/loop_mismatch.toml at tt in scan on
 the circuit of d93c86c (the nominal run and eight samples at each input; the runs at +0.45 V were
-repeated in full in one `signoff sim` run, and samples 1 to 5 gave the same codes as before). The
+repeated in full in one `signoff sim` run, and samples 1 to 5 gave the same mean-code errors as before). The
 mean of the two errors is the part that acts as an input offset, half their difference the part
 that acts as a gain error.
 

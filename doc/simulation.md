@@ -96,7 +96,7 @@ two cores the same run would need about 139 minutes against CI's 120, so the acc
 
 The CI run of f54723b took 2323 s of wall time on eight cores and 18,336 s of CPU in all, with the
 loop runs at 1018 to 1190 s in precision and 849 to 958 s in scan (0 to 1 split a run). Against the
-account of about 11,000 CPU-seconds that is 67 % over, about 153 minutes on two cores. The loop
-pieces themselves took the same points and iterations a clock as in the run of 46c8376; the CPU a
-point rises with the load on the machine (a scan piece of eight clocks took 27 s alone and 30 to
+account of about 11,000 CPU-seconds that is 67 % over, about 153 minutes on two cores. Its loop
+runs took 331 to 446 points and 1270 to 1862 Newton iterations a clock, near those of the run of
+46c8376; the CPU a point rises with the load on the machine (a scan piece of eight clocks took 27 s alone and 30 to
 55 s with seven other runs beside it).
