@@ -1,10 +1,11 @@
 * junrot settling: integrator 1 loaded by integrator 2 and the adder, full DAC steps in scan
 * junrot.settle runs this deck as junrot.loop runs the loop deck, once with the phases of scan and
 * once with phases eight times longer, from circuit.sp, piece.sp and state.ic in the run's folder.
+* circuit.sp also sets the bias level (scan), since the block parameters of the model run it at
+* both speeds.
 .include circuit.sp
 .include piece.sp
 .include state.ic
-.param scan = 1
 .param vdiff = 0
 * the tolerances of the other benches; trtol 4 instead of the default 7, since the slow run stopped
 * at slow_cold with 'timestep too small' at 7

@@ -53,12 +53,12 @@ def tclk(scan):
     return 3.25521e-6 if scan else 52.0833e-6
 
 
-def stage_text(scan, levels, attempt):
+def stage_text(scan, levels, attempt, attempts=ATTEMPTS):
     """stage.sp for one run: the speed, the end time, the staircase of U and the solver settings."""
     if not levels:
         raise FlashError("a stage needs at least one level")
     period = tclk(scan)
-    tstep, options = ATTEMPTS[attempt]
+    tstep, options = attempts[attempt]
     points = [(0.0, levels[0])]
     for k in range(1, len(levels)):
         start = (k + 0.5) * period
@@ -214,18 +214,18 @@ def run_ngspice(folder):
 class Stages:
     """Runs the stages of a search, each in its own folder, with reruns; counts CPU and reruns."""
 
-    def __init__(self, folder, header, netlist, scan):
-        self.folder, self.scan = Path(folder), scan
+    def __init__(self, folder, header, netlist, scan, attempts=ATTEMPTS):
+        self.folder, self.scan, self.attempts = Path(folder), scan, attempts
         self.base = f"* junrot flash stage\n.include {header}\n.include {netlist}\n" + \
             "\n".join(DECK.read_text().splitlines()[1:]) + "\n"
         self.count, self.cpu, self.reruns = 0, 0.0, 0
 
     def __call__(self, levels):
-        for attempt in range(len(ATTEMPTS)):
+        for attempt in range(len(self.attempts)):
             where = self.folder / f"stage{self.count}" / f"try{attempt}"
             where.mkdir(parents=True, exist_ok=True)
             (where / "run.sp").write_text(self.base)
-            (where / "stage.sp").write_text(stage_text(self.scan, levels, attempt))
+            (where / "stage.sp").write_text(stage_text(self.scan, levels, attempt, self.attempts))
             cpu, done = run_ngspice(where)
             self.cpu += cpu
             if done:

@@ -61,15 +61,16 @@ RUN_CLOCKS = 10
 AROUND = ["ota1", "sc_cmfb", "bootstrap_switch", "dac_unit", "clock_buffers", "bias", "ota2", "adder"]
 
 
-def circuit(header, netlist, root=loop.ROOT):
+def circuit(header, netlist, root=loop.ROOT, scan=1):
     """circuit.sp: the models, the cells that signoff hands over, the schematics of the blocks around
-    the core that it does not, and the levels above them."""
+    the core that it does not, the levels above them and the bias level."""
     held = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     if "integrator1_core" not in held:
         raise MeasureError(f"{netlist} holds no integrator1_core")
     lines = ["* models and cells of a junrot settle run", f".include {header}", f".include {netlist}"]
     lines += [f".include {root / 'netlist' / (name + '.sp')}" for name in AROUND if name not in held]
     lines += [f".include {root / 'netlist' / (level + '.sp')}" for level in LEVELS]
+    lines.append(f".param scan = {1 if scan else 0}")
     return "\n".join(lines) + "\n"
 
 
