@@ -7,7 +7,7 @@ CONFIG := signoff/junrot.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all loop reference crossings loop-mismatch rtl gds extract tables test pytest signoff lock clean
+.PHONY: all loop reference model datasheet crossings loop-mismatch rtl dwa-sim dwa-flow gds extract tables test pytest signoff lock clean
 
 all: loop
 
@@ -23,9 +23,17 @@ loop: rtl extract
 	[ -z "$$log" ] || tail -n +1 -s 2 --pid=$$pid -f $$log; \
 	wait $$pid; status=$$?; cat build/loop.txt; exit $$status
 
-# first twelve clocks at tt at the loop's settings and at tight ones, codes and integrator outputs compared
+# the whole loop at tt at the loop's settings and at tight ones: mean code, codes and integrator outputs compared
 reference: rtl extract
 	$(SIGNOFF) sim $(CONFIG) loop_reference --corner tt --at scan=0,1 --at vdiff=0.45 -j 2 --out build/reference
+
+# the model bench at tt, both speeds: block runs, noise estimate and INL
+model: rtl extract
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at scan=0,1 -j 2 --out build/model
+
+# tables and plots of doc/datasheet.md from the last signoff run in build/
+datasheet:
+	$(PYTHON) -m junrot.datasheet
 
 # Runs outside CI, recorded in doc/crossings.rst: every block's shortest bench at the crossings of the
 # specification's ranges, and the loop with eight mismatch samples at tt in scan
@@ -45,6 +53,13 @@ rtl: build/dwa.vvp
 build/dwa.vvp: rtl/dwa.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# the DWA's self-checking bench and reset test, and its stock OpenROAD flow (about 3 CPU minutes)
+dwa-sim:
+	$(PYTHON) -m junrot.dwa_sim build/dwa_sim
+
+dwa-flow:
+	$(PYTHON) flow/dwa_flow.py build/dwa_flow
 
 # the drawn core of integrator 1, always redrawn (a few seconds); the kit's PCells come from the
 # Python that carries KLayout's module (PYTHON_EXE), or from klayout -zz

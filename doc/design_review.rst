@@ -43,8 +43,8 @@ design now carries, and the last column names what shows it in this project.
      - serious
      - The input pair, the NMOS sinks and the PMOS sources are all sized for both budgets by their gm
        ratios, and the output branches carry no more than the pair current.
-     - sizing comments in the OTA netlist (gm/ID tables), ota1_dc's early noise figure from .noise of
-       every device, and ota1_offset over 30 mismatch samples
+     - sizing comments in the OTA netlist (gm/ID tables), the noise row on the model with OTA1's .noise
+       density and kT/C at every corner, and ota1_offset over 30 mismatch samples
    * - 4
      - The CMFB control node and the summing nodes touch only capacitors, junctions and gates, so .op
        settles where leakage balances. With the CMFB acting on the NMOS sinks the outputs rail, and gain,
@@ -89,14 +89,15 @@ design now carries, and the last column names what shows it in this project.
        reset test in Icarus fails and the bridges drive mid-level into every DAC switch.
      - minor
      - RSTN clears pointer and selection at once, asynchronously.
-     - the DWA wrapper's block bench, and the startup bench; the Icarus reset test is not built yet
+     - the DWA logic's reset test in Icarus (dwa_sim, unknown outputs after reset), the DWA wrapper's
+       block bench, and the startup bench
    * - 10
      - PH1 falling and LATCH rising came from separate buffer chains at the same instant. If LATCH leads,
        about 5 fC of kickback from seven comparators reaches the input through the adder and is sampled,
        about 1 mV at 0.45 V, which the model does not carry.
      - minor
      - LATCH rises T/256 after PH1 falls, which leaves 7T/256 (89 ns in scan) for the DWA.
-     - the agreement rows, once the model exists
+     - the agreement rows (the loop's agree_mv at every mean_code point)
    * - 11
      - The plan called a 7 um by 7 um plate the smallest cap_cmim, although the kit allows smaller ones.
      - minor
@@ -138,9 +139,9 @@ design now carries, and the last column names what shows it in this project.
      - serious
      - Every piece runs with the same settings, which the loop prints, and each seam prints its
        largest node step.
-     - `make reference`, which runs the first twelve clocks at the loop's settings and again at
-       reltol 1e-4, gear, xtrtol 4 and at most 100 ns a step, and compares codes and phase-end
-       integrator outputs
+     - `make reference`, which runs the whole loop at tt, +0.45 V, both speeds, at the loop's settings
+       and again at reltol 1e-4, gear, xtrtol 4 and at most 100 ns a step, and compares the mean code,
+       the codes and the phase-end integrator outputs (recorded in doc/simulation.md)
    * - 16
      - Kickback from the shared tail of each StrongARM onto the ladder taps and the floating adder output
        compressed the flash thresholds to a quarter to a half of their value (errors of 105 to 130 % of a

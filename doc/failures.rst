@@ -290,6 +290,23 @@ Flash bench runs stopped with 'timestep too small' at LATCH edges
    run by junrot.flash, one run for each stage of its search, and a stage that stops is run again
    with another solver setting; the bench prints its reruns.
 
+Block runs of the model over their CPU budget
+   The model's block parameters (junrot.parameters, the model_parameters bench) have to fit 25 s of
+   CPU in scan and 40 s in precision at tt, because the loop bench calls them in each of its runs.
+   The first version took 71 s in scan and 77 s in precision at tt: OTA1's ramp 2.3 s, the
+   settling runs 19 to 23 s and the flash search 50 to 51 s (a staircase of eight levels and two
+   bisections at reltol 1e-4). The flash stages now run at reltol 1e-3, which cut a stage of eight
+   clocks from 22.0 s to 9.6 s with the same decisions, and start from brackets one step wide
+   around the design trip points instead of the staircase. The settling runs release RSTN half a
+   clock after the supply ramp instead of 2.5 clocks, measure the fourth full step (clock 4) and
+   take at most an eighth of a clock a step before it. Two runs of each at tt, with other runs on
+   the machine, took 37.6 and 46.5 s in scan (flash 20.7 and 24.6 s, settling 14.7 and 19.2 s,
+   ramp 2.2 and 2.7 s) and 41.5 and 49.0 s in precision (flash 19.7 and 23.0 s, settling 18.9 and
+   21.8 s, ramp and noise 2.9 and 4.2 s), so both speeds are still over, scan by 50 to 86 %. A
+   larger maximum step does not help the flash, whose points sit at the clock edges (8.7 s a stage
+   at a sixteenth, an eighth and a quarter of a clock). Trapezoidal integration cut the same stage
+   to 8.4 s but turned one decision at a level 1.8 mV from a trip point, so it is left to the reruns.
+
 Series resistors of the bench sources shorted
    ngspice folds case, so the source node ph1 and the pin PH1 were one node, and the 100 Ohm of
    every phase, of RSTN and SCAN and the 1 kOhm of each input sat between one node and itself. The
@@ -333,3 +350,52 @@ Settling error of 0.34 % on the first extraction
    each neighbour in its row, and both neighbours of a DAC unit are feedback units of the other
    half. Metal5 strips of VSS between the columns (pitch 8.6 to 8.9 um) brought it to 0.016 % at tt
    and 0.020 % at fast_hot.
+
+DWA logic
+---------
+
+Selection unknown with RSTN low from time zero
+   The first cut of the self-checking bench held RSTN low from the start, and sel read X until the
+   first rising edge of PH2. The register clears on the fall of RSTN, and a level that is low from
+   time zero has no fall in Icarus. The bench now starts RSTN unknown and drives it low 5 ns in, as
+   the reset test does, and from then on every bit of sel is 0 or 1 (2,052 samples, none unknown).
+
+Wrap compare off by one is no fault
+   A wrap-around compare of `sum > 7` instead of `sum >= 7` passed the self-checking bench with no
+   failure. It lets the pointer stop on 7, but the window shifted by 7 selects units 0 on, and 7 plus
+   n wraps to n, so pointer 7 acts exactly as pointer 0 and the outputs never differ. The planted
+   fault is a wrap at eight instead (`pointer <= sum[2:0]`), which gives 1,675 failed checks of
+   2,405.
+
+Supply straps did not fit a 55 um core
+   With a 90 um die and the platform's 17.5 um margin, the flow stopped in pdn.tcl with PDN-0185,
+   since the platform's TopMetal2 straps need more than the 52.9 um left inside the ring. The logic
+   takes 2,186 um2 after synthesis (174 cells), and the die is 140 um square now, 20 % used.
+
+Clock tree nets without parasitics after routing
+   The clock buffers are named after the clock pin (clkbuf_0_in[7]), and OpenSTA reads such a name
+   back from SPEF as a bus member and finds no instance. The stock flow's final report therefore
+   times the three clock tree nets without their RC (26 warnings STA-1648 and STA-1650). Our report
+   renames those buffers in its own session before the extraction, and every driver is annotated.
+
+Real-number model
+-----------------
+
+Model loop ran away with the selection unknown
+   The first runs of the model's bench gave V1 and V2 growing without bound and every code 0. The
+   bench held RSTN low from time zero, so rtl/dwa.sv never saw a fall of RSTN, its selection stayed X
+   and the DAC module read every unit as unselected. The bench now starts RSTN unknown and drives it
+   low at time zero, as the DWA's own reset test does.
+
+Model step 4 % larger than the transistors'
+   With a1 = 2 Cs/Cf1 = 1/4 the model's V1 after the first clock came out 4 % above the extracted
+   loop's (5.34 against 5.06 mV at tt, 0.45 V), and V2 followed. The extracted arrays give
+   a1 = 0.2394, from the wiring that the feedback capacitors carry. The model now takes a1 from the
+   settled full DAC step of its own settling run (0.1437 V for the 0.6 V step of D at tt).
+
+Parameter run refused a starved integrator
+   The settling fit took the slew rate and the time constant from the step at the run's own speed,
+   and refused when V1 never came within 10 % of its step in the phase. A bias slip that starves
+   OTA1 in scan therefore stopped the model bench instead of moving its figures. The fit now takes
+   both from the same step with phases eight times longer, which completes, and the scan error of
+   the fast run stays as measured (36 % of the step with that slip at tt, and an INL of 941 uV).

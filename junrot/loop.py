@@ -1,7 +1,9 @@
 """Loop bench: the whole modulator at transistor level around benches/loop.sp.
 
 Run by signoff as a command bench. It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_VDIFF and SIGNOFF_SCAN and prints the loop figures.
+SIGNOFF_VDIFF and SIGNOFF_SCAN and prints the loop figures. After a whole run it simulates the
+blocks of the real-number model at the same corner (junrot.parameters), runs the model at the same
+point and prints agree_mv, the model's mean code less the transistors'.
 
 The run of CLOCKS clocks goes in pieces of PIECE clocks, each one ngspice run of the committed deck
 in a folder of its own. The folder holds the small files that the deck includes: circuit.sp (the
@@ -496,6 +498,18 @@ def compare(folder, reference):
             "v2_diff_mv": max(abs(a[1] - b[1]) for a, b in zip(ends, reference_ends)) * 1e3}
 
 
+def agreement(folder, scan, vdiff, mean_mv):
+    """The model's mean code at the same point, with parameters from its own block runs at this corner."""
+    from junrot import model, parameters
+
+    start = model.children_cpu()
+    block = parameters.block_parameters(folder / "blocks", scan, noise=False)
+    run = model.build(folder / "model")
+    model_mv = model.mean_code(run, folder / "model", block, scan, vdiff) * 1e3
+    return {"model_mean_mv": model_mv, "agree_mv": model_mv - mean_mv,
+            "model_cpu_s": model.children_cpu() - start}
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m junrot.loop", description=__doc__.splitlines()[0])
     parser.add_argument("--clocks", type=int, default=CLOCKS, help="clocks after the ramp, default %(default)s")
@@ -569,7 +583,14 @@ def main(argv=None):
             reference = run_pieces(folder / "reference", deck, circuit_text, tclk, tight, args.clocks,
                                    report=show)
             figures.update(compare(folder, folder / "reference"))
-    except (LoopError, mos.NetlistError, measure.MeasureError, OSError, ValueError) as failure:
+            if args.clocks >= CLOCKS:
+                tight_figures, _ = measure.measure(folder / "reference" / "codes.txt",
+                                                   folder / "reference" / "supplies.txt", vdiff, tclk, end)
+                figures["reference_mean_mv"] = tight_figures["mean_mv"]
+                figures["mean_vs_reference_mv"] = figures["mean_mv"] - tight_figures["mean_mv"]
+        elif args.clocks >= CLOCKS:
+            figures.update(agreement(folder, scan > 0.5, vdiff, figures["mean_mv"]))
+    except (LoopError, mos.NetlistError, measure.MeasureError, OSError, ValueError, RuntimeError) as failure:
         sys.exit(f"loop: {failure}")
     report_totals(totals, args.clocks)
     if args.reference:

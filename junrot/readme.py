@@ -69,6 +69,8 @@ def source(row, configuration):
     bench = spec["figure"].split(".")[0]
     if bench == "model":
         return "model"
+    if spec["figure"] == "loop.agree_mv":
+        return "model against schematic, extracted core of integrator 1"
     if bench.startswith("dwa_"):
         return "logic"
     if configuration["kind"] == "analog":
@@ -97,8 +99,24 @@ def run_line(build=Path("build")):
     if not commit or tree not in ("clean", "modified"):
         raise ReadmeError("build/commit or build/tree is garbled")
     state = "a clean tree" if tree == "clean" else "a tree with uncommitted changes"
-    return (f"From `signoff run` of both configurations on commit {commit}, {state}. Rows judged on the "
-            "model or the logic have no figure until those are built.")
+    return f"From `signoff run` of both configurations on commit {commit}, {state}."
+
+
+def loop_cpu(root=Path("build/signoff/junrot/spec/loop")):
+    """Least and greatest CPU seconds of the loop runs that a signoff run left in its folders."""
+    found = []
+    for log in sorted(root.glob("*/command.log")):
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition("=")
+            if name.strip() == "cpu_s":
+                try:
+                    found.append(float(value))
+                except ValueError:
+                    raise ReadmeError(f"{log}: garbled cpu_s line {line!r}") from None
+    if not found:
+        raise ReadmeError(f"{root}: no loop run with its cpu_s")
+    return (f"A loop run of 163 clocks took {min(found):.0f} to {max(found):.0f} s of CPU on one core in that "
+            f"run ({len(found)} runs), against a budget of 540 s; doc/simulation.md gives the account.")
 
 
 def main(argv):
@@ -109,7 +127,7 @@ def main(argv):
             rows = read_table(Path("build/signoff") / name / "spec" / "table.md")
             title = f"signoff/{name}.toml, kind {configuration['kind']}:"
             tables.append((title, rows, configuration))
-        text = render(tables, run_line())
+        text = render(tables, run_line() + " " + loop_cpu())
         readme = Path("README.md")
         old = readme.read_text()
         if BEGIN not in old or END not in old:

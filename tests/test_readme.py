@@ -53,3 +53,22 @@ def test_configuration_follows_its_include(tmp_path):
     found = readme.read_configuration("config.toml", tmp_path)
     assert found["kind"] == "analog" and found["drawn"] == {"core"}
     assert found["benches"]["settle"] == {"core"} and "Settling" in found["specs"]
+
+
+def test_loop_cpu_gives_the_range_of_the_runs(tmp_path):
+    from junrot import readme
+    for name, cpu in (("tt_a", "1190.5"), ("tt_b", "849.2")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(f"piece 00: ...\ncpu_s = {cpu}\ncpu_s_clock = 7.3\n")
+    assert "849 to 1190 s" in readme.loop_cpu(tmp_path)
+
+
+def test_loop_cpu_refuses_no_runs_and_garbled_lines(tmp_path):
+    import pytest
+    from junrot import readme
+    with pytest.raises(readme.ReadmeError):
+        readme.loop_cpu(tmp_path)
+    (tmp_path / "x").mkdir()
+    (tmp_path / "x" / "command.log").write_text("cpu_s = fast\n")
+    with pytest.raises(readme.ReadmeError):
+        readme.loop_cpu(tmp_path)

@@ -77,7 +77,7 @@ The main job and the tests:
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole loop at transistor level at tt, precision speed, 0 V input, shows it a piece at a time and ends with the mean-code error and the power |
+| `make` | runs the whole loop at transistor level at tt, precision speed, 0 V input, shows it a piece at a time and ends with the mean-code error, the power and the model's mean code at the same point |
 | `make test` | what CI runs: the unit tests, the RTL build, the layout and its extraction, and `signoff run` of both configurations in signoff/ |
 
 Other targets:
@@ -86,13 +86,18 @@ Other targets:
 |---|---|
 | `make gds` | draws the core of integrator 1 into build/gds/integrator1_core.gds |
 | `make extract` | extracts it with Magic through `signoff extract` and merges each transistor's fingers into one device |
-| `make reference` | runs the first twelve clocks at tt, both speeds, at the loop's settings and at tight ones, and compares the codes and the integrator outputs |
+| `make reference` | runs the whole loop at tt, both speeds, +0.45 V, at the loop's settings and at tight ones, and compares the mean code, the codes and the integrator outputs |
+| `make model` | runs the model bench at tt at both speeds: its block runs, the noise estimate and the INL |
+| `make dwa-sim` | runs the DWA logic's self-checking bench and its reset test in Icarus |
+| `make dwa-flow` | runs the stock OpenROAD flow on the DWA logic and prints its slack and routing violations |
+| `make datasheet` | rewrites the tables and plots of doc/datasheet.md from the last signoff run in build/ |
 | `make crossings` | runs every block's shortest bench at the crossings of the supply, temperature and passive ranges |
 | `make loop-mismatch` | runs the loop at tt in scan at -0.45 V and +0.45 V with eight mismatch samples |
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice 45, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 kit in `$PDK_ROOT`, and gdstk
-and NumPy from the Python package registry. The last line of `signoff run` gives the verdict, and
+ngspice 45, Icarus Verilog, Verilator, KLayout, Magic, netgen, OpenROAD-flow-scripts in `$FLOW_HOME`
+(with Yosys and OpenROAD) and the IHP SG13G2 kit in `$PDK_ROOT`, and gdstk and NumPy from the Python
+package registry (matplotlib too for `make datasheet`). The last line of `signoff run` gives the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
@@ -100,6 +105,8 @@ signoff/pending with its reason.
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.md | the datasheet: pins, phases, conditions, every figure at each corner, area and plots |
+| doc/model.md | the real-number model, its equations, parameters and noise estimate |
 | doc/simulation.md | how the loop is simulated, its settings and its CPU cost |
 | doc/layout.md | the drawn core of integrator 1, its array map and its checks |
 | doc/crossings.rst | the block benches at the crossings and the loop with mismatch |
