@@ -398,4 +398,12 @@ Parameter run refused a starved integrator
    and refused when V1 never came within 10 % of its step in the phase. A bias slip that starves
    OTA1 in scan therefore stopped the model bench instead of moving its figures. The fit now takes
    both from the same step with phases eight times longer, which completes, and the scan error of
-   the fast run stays as measured (36 % of the step with that slip at tt, and an INL of 941 uV).
+   the fast run stays as measured.
+
+Planted bias fault voided a precision run
+   The first planted bias slip gave the VBP leg's scan switch SCANB instead of SCAN. In scan it
+   starved OTA1 (36 % of a step left at tt, an INL of 941 uV), but in precision it switched the scan
+   units on, OTA1's output common mode started 22.5 mV from VCM at fast_hot and the gain ramp
+   refused to run. A row with a run that gives no value is not a row that fails, so the fault was
+   not counted as caught. The planted slip now puts that switch's drain on VBPC, which changes
+   nothing in precision and starves OTA1 in scan (13 to 69 % of a step left, INL 456 to 1308 uV).

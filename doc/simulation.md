@@ -29,20 +29,27 @@ the bench counts). Nothing is simulated twice. The start-up bench runs the same 
 settling bench runs its committed deck from two folders with a piece.sp each. The settling bench
 leaves out the flash, which V1 does not see, and loads Y with the comparators' input capacitance.
 
-`make reference` shows what the settings cost in accuracy: the first twelve clocks at the loop's
-settings against the same clocks at reltol 1e-4, gear, trtol 4 and at most 100 ns a step.
-The run of fe3b7fe at tt, 0.45 V, the first twelve clocks (ten codes after the release):
+`make reference` shows what the settings cost in accuracy: the whole run of 163 clocks at the loop's
+settings against the same run at reltol 1e-4, gear, trtol 4 and at most 100 ns a step, at tt and
++0.45 V. It was run on the loop bench's sources of a5f584f, both speeds side by side:
 
 | | Precision | Scan |
 |---|---|---|
-| codes that differ from the tight run | 0 of 10 | 0 of 10 |
-| largest difference of V1 at a phase end | 0.024 mV | 0.063 mV |
-| largest difference of V2 at a phase end | 0.32 mV | 1.31 mV |
-| points a clock, loop settings and tight | 437 and 1260 | 340 and 799 |
+| mean code, loop settings | 449.753 mV | 449.794 mV |
+| mean code, tight settings | 449.670 mV | 449.753 mV |
+| difference | 0.082 mV | 0.041 mV |
+| first code that differs (of 161) | 58 | 12 |
+| codes that differ | 51 | 92 |
+| CPU a run, loop settings and tight | 921 and 2522 s | 678 and 1934 s |
+| points a clock, loop settings and tight | 438 and 1263 | 339 and 804 |
 
-A difference of 1.3 mV on V2 is 0.2 % of a threshold step on X, so no code moved. Twelve clocks
-show that the settings move no decision near the start; they do not bound the mean code over the
-whole run, which the model's agreement rows are to judge.
+The mean code is what the rows judge, and it moves by less than a tenth of a millivolt, against the
+agreement rows' 1 mV and the mean_code rows' 4 mV. The codes themselves part after a few tens of
+clocks: once one decision falls the other way (the comparator input lay 9.6 and 10.4 mV from its
+threshold in the tight run where they first differ), the two runs follow different but equally
+valid sequences, so the integrator outputs differ by up to 42 mV on V1 and 160 mV on V2 afterwards.
+Over the first twelve clocks the run of fe3b7fe found no code changed, V1 within 0.024 mV
+(precision) and 0.063 mV (scan) and V2 within 0.32 and 1.31 mV.
 
 A trial outside CI with one mark per rise (corners every 0.5 ns) took 284 points a clock in scan
 with no code changed over the same twelve clocks, but in precision ngspice gave up once within
