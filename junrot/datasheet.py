@@ -134,28 +134,32 @@ def model_folders(root=Path("build/signoff/junrot/spec/model")):
     return sorted(path for path in root.iterdir() if path.is_dir())
 
 
-def plot_spectrum(folder, target):
-    import matplotlib
-    matplotlib.use("Agg")
+def new_plot():
+    figure, axes = new_plot()
+    return figure, axes
+
+
+def save_plot(figure, axes, title, target):
     import matplotlib.pyplot as plt
-    data = np.loadtxt(folder / "psd.txt")
-    figure, axes = plt.subplots(figsize=(6, 3.2))
-    axes.loglog(data[:, 0], np.sqrt(data[:, 1]) * 1e9, linewidth=1)
-    axes.axvspan(0.1, 18.75, color="0.9")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output spectrum (nV/rtHz)")
-    axes.set_title(f"Model output spectrum, precision, 0.1 V in ({folder.name})", fontsize=9)
+    axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     plt.close(figure)
 
 
+def plot_spectrum(folder, target):
+    data = np.loadtxt(folder / "psd.txt")
+    figure, axes = new_plot()
+    axes.loglog(data[:, 0], np.sqrt(data[:, 1]) * 1e9, linewidth=1)
+    axes.axvspan(0.1, 18.75, color="0.9")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output spectrum (nV/rtHz)")
+    save_plot(figure, axes, f"Model output spectrum, precision, 0.1 V in ({folder.name})", target)
+
+
 def plot_inl(folders, target):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(6, 3.2))
+    figure, axes = new_plot()
     for folder in folders:
         path = folder / "inl.txt"
         if not path.is_file():
@@ -164,19 +168,12 @@ def plot_inl(folders, target):
         axes.plot(data[:, 0], data[:, 1] * 1e6, marker=".", linewidth=0.8, label=folder.name)
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("INL after best fit (uV)")
-    axes.set_title("Model DC INL, 33 levels, rotation active", fontsize=9)
     axes.legend(fontsize=6)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
-    plt.close(figure)
+    save_plot(figure, axes, "Model DC INL, 33 levels, rotation active", target)
 
 
 def plot_mean_code(values, target):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(6, 3.2))
+    figure, axes = new_plot()
     points = values.get("mean_code", []) + values.get("mean_code_zero", [])
     if not points:
         raise DatasheetError("no mean_code figures")
@@ -191,12 +188,8 @@ def plot_mean_code(values, target):
     axes.axhspan(-4, 4, color="0.93")
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("mean code - input (mV)")
-    axes.set_title("Transistor loop, mean-code error (limit +-4 mV)", fontsize=9)
     axes.legend(fontsize=6, ncol=2)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
-    plt.close(figure)
+    save_plot(figure, axes, "Transistor loop, mean-code error (limit +-4 mV)", target)
 
 
 def main(argv):

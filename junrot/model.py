@@ -18,7 +18,9 @@ from junrot import decimate, linearity, measure, parameters
 
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = sorted((ROOT / "model").glob("*.sv")) + [ROOT / "rtl" / "dwa.sv"]
+# the package of parameter lookups comes before the modules that import it
+PACKAGE = ROOT / "model" / "parameters.sv"
+SOURCES = [PACKAGE] + sorted(set((ROOT / "model").glob("*.sv")) - {PACKAGE}) + [ROOT / "rtl" / "dwa.sv"]
 
 UNITS = 7
 CU = 74.6e-15                  # one 7 um x 7 um cap_cmim

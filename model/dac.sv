@@ -3,7 +3,9 @@
 
 `timescale 1ns / 1ps
 
-module dac (
+module dac
+    import parameters::*;
+(
     input  logic [6:0] sel,
     output real        d
 );
@@ -11,18 +13,9 @@ module dac (
     real vref;            // VREFP - VREFN
     real error[7];
 
-    function automatic real required(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value)) begin
-            $display("dac: +%s is missing", name);
-            $fatal(1);
-        end
-        return value;
-    endfunction
-
     initial begin
-        vref = required("dac_vref");
-        for (int k = 0; k < 7; k++) error[k] = required($sformatf("dac_error%0d", k));
+        vref = required("dac", "dac_vref");
+        for (int k = 0; k < 7; k++) error[k] = required("dac", $sformatf("dac_error%0d", k));
     end
 
     always @* begin

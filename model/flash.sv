@@ -5,7 +5,9 @@
 
 `timescale 1ns / 1ps
 
-module flash (
+module flash
+    import parameters::*;
+(
     input  logic       latch,
     input  real        u,
     input  real        v2,
@@ -19,20 +21,11 @@ module flash (
     real offset[7];       // random offsets at the comparator inputs
     real y;
 
-    function automatic real required(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value)) begin
-            $display("flash: +%s is missing", name);
-            $fatal(1);
-        end
-        return value;
-    endfunction
-
     initial begin
-        gain = required("fl_gain");
+        gain = required("flash", "fl_gain");
         for (int k = 0; k < 7; k++) begin
-            trip[k]   = required($sformatf("fl_trip%0d", k));
-            offset[k] = required($sformatf("fl_offset%0d", k));
+            trip[k]   = required("flash", $sformatf("fl_trip%0d", k));
+            offset[k] = required("flash", $sformatf("fl_offset%0d", k));
         end
         t = '0;
     end

@@ -5,7 +5,9 @@
 
 `timescale 1ns / 1ps
 
-module integrator1 (
+module integrator1
+    import parameters::*;
+(
     input  logic rstn,
     input  logic ph1,
     input  logic ph2,
@@ -26,31 +28,22 @@ module integrator1 (
     int  points;
     real u_held;
 
-    function automatic real required(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value)) begin
-            $display("integrator1: +%s is missing", name);
-            $fatal(1);
-        end
-        return value;
-    endfunction
-
     initial begin
-        a1     = required("i1_a1");
-        cs     = required("i1_cs");
-        cp     = required("i1_cp");
-        tau    = required("i1_tau");
-        slew   = required("i1_slew");
-        t1     = required("i1_t1");
-        t2     = required("i1_t2");
-        points = int'(required("i1_points"));
+        a1     = required("integrator1", "i1_a1");
+        cs     = required("integrator1", "i1_cs");
+        cp     = required("integrator1", "i1_cp");
+        tau    = required("integrator1", "i1_tau");
+        slew   = required("integrator1", "i1_slew");
+        t1     = required("integrator1", "i1_t1");
+        t2     = required("integrator1", "i1_t2");
+        points = int'(required("integrator1", "i1_points"));
         if (points < 2 || points > MAX_POINTS) begin
             $display("integrator1: %0d gain points", points);
             $fatal(1);
         end
         for (int k = 0; k < points; k++) begin
-            gain_v[k] = required($sformatf("i1_gain_v%0d", k));
-            gain[k]   = required($sformatf("i1_gain%0d", k));
+            gain_v[k] = required("integrator1", $sformatf("i1_gain_v%0d", k));
+            gain[k]   = required("integrator1", $sformatf("i1_gain%0d", k));
         end
         v1 = 0.0;
     end

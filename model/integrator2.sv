@@ -5,7 +5,9 @@
 
 `timescale 1ns / 1ps
 
-module integrator2 (
+module integrator2
+    import parameters::*;
+(
     input  logic rstn,
     input  logic ph1,     // end of phase 1 for integrator 2, after integrator 1 has settled
     input  real  v1,
@@ -18,20 +20,11 @@ module integrator2 (
     real t1;              // phase 1, s
     real v1_last;         // what the alternating capacitors hold
 
-    function automatic real required(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value)) begin
-            $display("integrator2: +%s is missing", name);
-            $fatal(1);
-        end
-        return value;
-    endfunction
-
     initial begin
-        a2      = required("i2_a2");
-        gain    = required("i2_gain");
-        tau     = required("i2_tau");
-        t1      = required("i2_t1");
+        a2      = required("integrator2", "i2_a2");
+        gain    = required("integrator2", "i2_gain");
+        tau     = required("integrator2", "i2_tau");
+        t1      = required("integrator2", "i2_t1");
         v2      = 0.0;
         v1_last = 0.0;
     end

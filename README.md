@@ -66,10 +66,13 @@ signoff/integrator1.toml, kind analog:
 <!-- end of results -->
 
 The table above is the one that the generator wrote from the last run recorded in build/; it names
-that run's commit. Only a last line SIGNOFF PASS from `signoff run` is a sign-off; junrot's
-configuration ends SIGNOFF OPEN while the rows in signoff/pending (the model, agreement, noise, INL
-and DWA rows) stay unjudged. The core of integrator 1 is signed off on its own in
-signoff/integrator1.toml, and every loop, settling and start-up run uses its extraction.
+that run's commit and the CPU of its loop runs. Only a last line SIGNOFF PASS from `signoff run` is a
+sign-off. In that run both configurations ended SIGNOFF PASS: every row of the specification is
+judged and met, and the stretch row of noise (15 uVrms) is missed at tt and fast_hot, which gates
+nothing. signoff/pending holds only the project's own CPU budgets, which are still missed
+(doc/simulation.md). The core of integrator 1 is signed off on its own in signoff/integrator1.toml,
+and every loop, settling and start-up run uses its extraction. The datasheet (doc/datasheet.md)
+gives every figure at each corner with its source.
 
 ## Use
 
