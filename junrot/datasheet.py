@@ -135,8 +135,10 @@ def model_folders(root=Path("build/signoff/junrot/spec/model")):
 
 
 def new_plot():
-    figure, axes = new_plot()
-    return figure, axes
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt.subplots(figsize=(6, 3.2))
 
 
 def save_plot(figure, axes, title, target):

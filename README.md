@@ -18,7 +18,7 @@ averaging, so unit mismatch is shaped out of the signal band. It runs from one 1
 
 <!-- results: written by python3 -m junrot.readme from the signoff run; do not edit -->
 
-From `signoff run` of both configurations on commit f54723b, a clean tree. Rows judged on the model or the logic have no figure until those are built.
+From `signoff run` of both configurations on commit 4ea9569, a clean tree. A loop run of 163 clocks took 744 to 1111 s of CPU on one core in that run (14 runs), against a budget of 540 s; doc/simulation.md gives the account.
 
 signoff/junrot.toml, kind models:
 
@@ -26,14 +26,14 @@ signoff/junrot.toml, kind models:
 |---|---|---|---|---|---|---|
 | Triangular-weighted mean code over 128 clocks after 32, minus the differential input, at -0.45 V and +0.45 V, both speeds (transistors) | at least -4, at most 4 | 0.41209 | mV | fast_hot scan=1 vdiff=-0.45 | met on the schematic | schematic, extracted core of integrator 1 |
 | Mean-code error at 0 V, both speeds (transistors) | at least -4, at most 4 | -0.041209 | mV | tt scan=0 vdiff=0 | met on the schematic | schematic, extracted core of integrator 1 |
-| Model mean code minus transistor mean code, at the mean_code points (model against transistors) | at least -1, at most 1 |  | mV |  | not measured | schematic, extracted core of integrator 1 |
-| Model mean code minus transistor mean code at 0 V (model against transistors) | at least -1, at most 1 |  | mV |  | not measured | schematic, extracted core of integrator 1 |
+| Model mean code minus transistor mean code, at the mean_code points (model against transistors) | at least -1, at most 1 | -0.37088 | mV | fast_hot scan=1 vdiff=-0.45 | met on the schematic | model against schematic, extracted core of integrator 1 |
+| Model mean code minus transistor mean code at 0 V (model against transistors) | at least -1, at most 1 | 0.041209 | mV | tt scan=0 vdiff=0 | met on the schematic | model against schematic, extracted core of integrator 1 |
 | First-OTA input offset, mean plus and minus 3 sigma of 30 mismatch samples, before any correction (transistors) | at least -8, at most 8 | 3.2932 | mV | tt, 3sigma of 30 samples | met on the schematic | schematic |
 | First-OTA DC gain, least value over +-0.2 V differential output, both bias levels (transistors) | at least 55 | 60.839 | dB | fast_hot scan=1 | met on the schematic | schematic |
 | First-integrator error at the end of integration, as a share of a full DAC step, scan speed (extracted transistors) | at most 0.05 | 0.00886 | % | slow_cold scan=1 | met on the schematic | schematic, extracted core of integrator 1 |
-| Input-referred noise from 0.1 to 18.75 Hz, flicker included, precision speed (model; an estimate from .noise plus kT/C) | at most 30 |  | uVrms |  | not measured | model |
-| Input-referred noise, stretch goal (model) | at most 15 |  | uVrms |  | not measured (stretch) | model |
-| DC INL over 33 input levels after a best-fit line, rotation active, both speeds (model) | at most 150 |  | uV |  | not measured | model |
+| Input-referred noise from 0.1 to 18.75 Hz, flicker included, precision speed (model; an estimate from .noise plus kT/C) | at most 30 | 16.704 | uVrms | fast_hot scan=0 | met on the schematic | model |
+| Input-referred noise, stretch goal (model) | at most 15 | 16.704 | uVrms | fast_hot scan=0 | missed on the schematic (stretch) | model |
+| DC INL over 33 input levels after a best-fit line, rotation active, both speeds (model) | at most 150 | 1.2878 | uV | slow_cold scan=1 | met on the schematic | model |
 | Precision-speed power from every supply and reference, ladder included (transistors) | at most 12 | 3.3735 | uW | tt scan=0 vdiff=0 | met on the schematic | schematic, extracted core of integrator 1 |
 | Scan-speed power, stretch goal (transistors) | at most 30 | 11.177 | uW | tt scan=1 vdiff=0 | met on the schematic (stretch) | schematic, extracted core of integrator 1 |
 | First integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 74.181 | deg | fast_hot scan=1 | met on the schematic | schematic |
@@ -41,11 +41,11 @@ signoff/junrot.toml, kind models:
 | Second integrator, differential loop phase margin in the integration phase (transistors) | at least 60 | 87.144 | deg | fast_hot scan=1 | met on the schematic | schematic |
 | Second integrator, common-mode loop phase margin (transistors) | at least 45 | 77.98 | deg | slow_cold scan=1 | met on the schematic | schematic |
 | Clocks after the supply ramp until both integrators' output common modes stay within 10 mV of VCM (transistors) | at most 16 | 5 | clocks | slow_cold scan=1 | met on the schematic | schematic, extracted core of integrator 1 |
-| DWA logic, failed checks of its self-checking bench around the reference model | at most 0 |  | checks |  | not measured | logic |
-| DWA logic, outputs still unknown after reset in Icarus | at most 0 |  | bits |  | not measured | logic |
-| DWA logic after the stock OpenROAD flow, worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured | logic |
-| DWA logic after the stock OpenROAD flow, worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured | logic |
-| DWA logic after the stock OpenROAD flow, routing violations | at most 0 |  | violations |  | not measured | logic |
+| DWA logic, failed checks of its self-checking bench around the reference model | at most 0 | 0 | checks | tt | met | logic |
+| DWA logic, outputs still unknown after reset in Icarus | at most 0 | 0 | bits | tt | met | logic |
+| DWA logic after the stock OpenROAD flow, worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 46.207 | ns | tt | met | logic |
+| DWA logic after the stock OpenROAD flow, worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.25 | ns | tt | met | logic |
+| DWA logic after the stock OpenROAD flow, routing violations | at most 0 | 0 | violations | tt | met | logic |
 | Codes that are no thermometer, at the mean_code points, over the 160 clocks after the release (transistors) | at most 0 | 0 | codes | tt scan=0 vdiff=-0.45 | met on the schematic | schematic, extracted core of integrator 1 |
 | Largest differential V1 at the end of a phase after the release, at the mean_code points, against OTA1's swing (transistors) | at most 200 | 147.95 | mV | slow_cold scan=1 vdiff=0.45 | met on the schematic | schematic, extracted core of integrator 1 |
 | Largest differential V2 at the end of a phase after the release, at the mean_code points, against OTA2's swing (transistors) | at most 300 | 145.04 | mV | slow_cold scan=1 vdiff=-0.45 | met on the schematic | schematic, extracted core of integrator 1 |

@@ -82,6 +82,81 @@ where the figure comes from: the transistor schematic (with the extracted core o
 the bench holds it), the extracted core alone, the real-number model, or the logic.
 
 <!-- tables: written by python3 -m junrot.datasheet from the signoff run; do not edit -->
+
+From `signoff run` of both configurations on commit 4ea9569, a clean tree.
+
+### Precision speed (19.2 kHz, OSR 256)
+
+| Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| mean_code | -4 to 4 | 0.2885 | 0.2885 | -0.2473 | mV | schematic, extracted core of integrator 1 |
+| mean_code_zero | -4 to 4 | -0.04121 |  |  | mV | schematic, extracted core of integrator 1 |
+| agreement | -1 to 1 | -0.2473 | -0.2885 | 0.1648 | mV | model against schematic, extracted core of integrator 1 |
+| agreement_zero | -1 to 1 | 0.04121 |  |  | mV | model against schematic, extracted core of integrator 1 |
+| ota1_gain | at least 55 | 62.02 | 64.02 | 61.02 | dB | schematic |
+| noise | at most 30 | 15.32 | 13.38 | 16.7 | uVrms | model |
+| noise_stretch (stretch) | at most 15 | 15.32 | 13.38 | 16.7 | uVrms | model |
+| inl | at most 150 | 0.3026 | 0.5985 | 0.8591 | uV | model |
+| power | at most 12 | 3.373 |  |  | uW | schematic, extracted core of integrator 1 |
+| ota1_phase_margin | at least 60 | 82.84 | 82.52 | 82.53 | deg | schematic |
+| ota1_cm_phase_margin | at least 45 | 87.82 | 87.45 | 88.03 | deg | schematic |
+| ota2_phase_margin | at least 60 | 89.1 | 88.95 | 89.06 | deg | schematic |
+| ota2_cm_phase_margin | at least 45 | 83.13 | 82.58 | 83.27 | deg | schematic |
+| startup | at most 16 | 4 | 2 | 5 | clocks | schematic, extracted core of integrator 1 |
+| loop_bubbles | at most 0 | 0 | 0 | 0 | codes | schematic, extracted core of integrator 1 |
+| loop_v1_swing | at most 200 | 147.1 | 147.2 | 142.7 | mV | schematic, extracted core of integrator 1 |
+| loop_v2_swing | at most 300 | 115.8 | 126.1 | 111.1 | mV | schematic, extracted core of integrator 1 |
+| flash_thresholds | at most 25 | 3.13 | 7.29 | 13.5 | % | schematic |
+| ota2_gain | at least 40 | 61.63 | 63.68 | 60.43 | dB | schematic |
+
+### Scan speed (307.2 kHz, OSR 64)
+
+| Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| mean_code | -4 to 4 | 0.3709 | 0.2885 | 0.4121 | mV | schematic, extracted core of integrator 1 |
+| mean_code_zero | -4 to 4 | 0.04121 |  |  | mV | schematic, extracted core of integrator 1 |
+| agreement | -1 to 1 | -0.3297 | -0.2473 | -0.3709 | mV | model against schematic, extracted core of integrator 1 |
+| agreement_zero | -1 to 1 | -0.04121 |  |  | mV | model against schematic, extracted core of integrator 1 |
+| ota1_gain | at least 55 | 61.64 | 63.22 | 60.84 | dB | schematic |
+| settling | at most 0.05 | 0.003662 | 0.00886 | 0.002419 | % | schematic, extracted core of integrator 1 |
+| inl | at most 150 | 0.4009 | 1.288 | 0.6208 | uV | model |
+| power_scan (stretch) | at most 30 | 11.18 |  |  | uW | schematic, extracted core of integrator 1 |
+| ota1_phase_margin | at least 60 | 75.06 | 74.86 | 74.18 | deg | schematic |
+| ota1_cm_phase_margin | at least 45 | 85.76 | 85.37 | 85.98 | deg | schematic |
+| ota2_phase_margin | at least 60 | 87.35 | 87.2 | 87.14 | deg | schematic |
+| ota2_cm_phase_margin | at least 45 | 78.65 | 77.98 | 78.87 | deg | schematic |
+| startup | at most 16 | 4 | 5 | 4 | clocks | schematic, extracted core of integrator 1 |
+| loop_bubbles | at most 0 | 0 | 0 | 0 | codes | schematic, extracted core of integrator 1 |
+| loop_v1_swing | at most 200 | 145.1 | 147.9 | 145.5 | mV | schematic, extracted core of integrator 1 |
+| loop_v2_swing | at most 300 | 117 | 145 | 116.9 | mV | schematic, extracted core of integrator 1 |
+| flash_thresholds | at most 25 | 3.12 | 13.5 | 13.5 | % | schematic |
+| comparator_offset | at most 10 | 7.775 |  |  | mV | schematic |
+| ota2_gain | at least 40 | 61.31 | 61.59 | 60.4 | dB | schematic |
+| ota2_time_constant | at most 250 | 177.8 | 153.2 | 186.4 | ns | schematic |
+| settling (integrator1.toml) | at most 0.05 | 0.003662 | 0.00886 | 0.002419 | % | extracted core |
+
+### Rows of neither speed
+
+| Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| ota1_offset | -8 to 8 | 3.293 |  |  | mV | schematic |
+| dwa_bench | at most 0 | 0 |  |  | checks | logic |
+| dwa_reset | at most 0 | 0 |  |  | bits | logic |
+| dwa_setup_slack | at least 0 | 46.21 |  |  | ns | logic |
+| dwa_hold_slack | at least 0 | 0.25 |  |  | ns | logic |
+| dwa_route | at most 0 | 0 |  |  | violations | logic |
+| dac_overlap | at most 1 | 0.0008432 | 5.967e-06 | 0.01733 | fC | schematic |
+| bootstrap_stress | at most 1.6 | 1.174 | 1.134 | 1.277 | V | schematic |
+| bootstrap_droop | at most 20 | 1.574 | 0.582 | 15.03 | mV | schematic |
+
+### Area
+
+| Part | Area | Source |
+|---|---|---|
+| core of integrator 1 | 33,553 um2 | drawn, signoff's figure |
+| the rest | about 15,000 um2 | estimate from the devices, not drawn |
+| modulator | about 0.049 mm2 | |
+
 <!-- end of tables -->
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so the model adds OTA1's noise

@@ -107,3 +107,12 @@ account of about 11,000 CPU-seconds that is 67 % over, about 153 minutes on two 
 runs took 331 to 446 points and 1270 to 1862 Newton iterations a clock, near those of the run of
 46c8376; the CPU a point rises with the load on the machine (a scan piece of eight clocks took 27 s alone and 30 to
 55 s with seven other runs beside it).
+
+The CI run of 4ea9569, the first with the real-number model, the DWA logic's bench and flow and
+their faults, took 2474 s of wall time on eight cores and 18,315 s of CPU in all. Its fourteen loop
+runs took 744 to 1111 s each of ngspice CPU (12,903 s together), and the model's block runs and
+model in each of them a further 37 to 71 s. The six model bench runs took 48 to 66 s each, about
+four fifths of it in the block runs (the flash search and the settling step take most), and the DWA
+flow 188 s. Against the account of about 11,000 CPU-seconds that is 67 % over, about 153 minutes on
+two cores, and the loop runs alone still exceed it. An earlier CI run of a5f584f, with the first
+form of the bias fault, took 2758 s of wall time while two reference runs shared the machine.
