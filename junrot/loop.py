@@ -502,12 +502,12 @@ def agreement(folder, scan, vdiff, mean_mv):
     """The model's mean code at the same point, with parameters from its own block runs at this corner."""
     from junrot import model, parameters
 
-    start = model.children_cpu()
+    start = parameters.children_cpu()
     block = parameters.block_parameters(folder / "blocks", scan, noise=False)
     run = model.build(folder / "model")
     model_mv = model.mean_code(run, folder / "model", block, scan, vdiff) * 1e3
     return {"model_mean_mv": model_mv, "agree_mv": model_mv - mean_mv,
-            "model_cpu_s": model.children_cpu() - start}
+            "model_cpu_s": parameters.children_cpu() - start}
 
 
 def arguments(argv):

@@ -7,14 +7,13 @@ noise at precision speed and the DC INL over 33 levels at the speed it is run at
 
 import math
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from junrot import decimate, linearity, measure, parameters
+from junrot import decimate, linearity, loop, measure, parameters
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,10 +43,6 @@ INL_OUTPUTS = 24
 
 class ModelError(RuntimeError):
     pass
-
-
-def tclk(scan):
-    return 3.25521e-6 if scan else 52.0833e-6
 
 
 def osr(scan):
@@ -169,7 +164,7 @@ def noise_sequence(block, clocks, fs, temp_c, seed=NOISE_SEED):
 
 def noise(run, folder, block, temp_c):
     """In-band input-referred noise of the model at precision speed, in uVrms."""
-    fs = 1 / tclk(False)
+    fs = 1 / loop.tclk_of(False)
     clocks = math.ceil(8 * fs / BAND[0]) + 4 * osr(False)
     sequence, parts = noise_sequence(block, clocks, fs, temp_c)
     path = Path(folder) / "noise.txt"
@@ -207,11 +202,6 @@ def inl(run, folder, block, scan):
             "inl_gain": fit.gain, "inl_offset_uv": fit.offset * 1e6}, inputs, fit
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     env = os.environ
     try:
@@ -223,7 +213,7 @@ def main():
     figures = {}
     try:
         block = parameters.block_parameters(folder / "blocks", scan, noise=not scan)
-        blocks_cpu = children_cpu()
+        blocks_cpu = parameters.children_cpu()
         run = build(folder / "verilator", "verilator")
         if not scan:
             found, psd = noise(run, folder / "verilator", block, temp_c)
@@ -236,7 +226,7 @@ def main():
             KeyError, ValueError, RuntimeError) as failure:
         sys.exit(f"model: {failure}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
-    print(f"cpu_s = {children_cpu():.1f}")
+    print(f"cpu_s = {parameters.children_cpu():.1f}")
     for name in ("settle_tau_s", "settle_slew_v_per_s", "settle_error_pct", "settle_step_v", "unit_mismatch_pct"):
         print(f"block_{name} = {block[name]:.6g}")
     for k, trip in enumerate(block["trip_points_v"]):
