@@ -92,6 +92,6 @@ the transistors', which carry all of these.
 ## Agreement with the transistors
 
 In the CI run of 4ea9569 the model's mean code lay within 0.37 mV of the transistor loop's at every
-mean_code point (-0.37 to +0.16 mV) and 0.04 mV at 0 V, against the rows' 1 mV. The transistor mean
+mean_code point (-0.37 to +0.25 mV) and 0.04 mV at 0 V, against the rows' 1 mV. The transistor mean
 code itself moves by 0.04 to 0.08 mV between the loop's settings and tight ones (`make reference`,
 doc/simulation.md), so the comparison is not limited by the simulator's accuracy.
