@@ -249,3 +249,8 @@ design now carries, and the last column names what shows it in this project.
      - serious
      - At most 500 MOS: the DAC 84 (12 a unit), the flash with its tap gates 175.
      - the MOS count by block that every loop run prints
+   * - 28
+     - The datasheet gave 1/(2·Cs·fs) as the input resistance and the model's INL as the circuit's.
+     - minor
+     - The table is called an upper bound from the input array alone, the INL the loop's own.
+     - datasheet, Input current and Results

@@ -57,12 +57,18 @@ fast_hot (ff, 1.32 V, 85 °C, passives bcs).
 
 ## Input current
 
-The input sees only the sampling capacitors behind the bootstrapped switches. Each clock an input pin
-recharges the input array of its own side and of the other side by Cs·Vdiff each (Cs = 7 Cu =
-522 fF), so its mean current is 2·Cs·fs·Vdiff, a differential input resistance of 1/(2·Cs·fs). This
-is an estimate from the capacitance, not a simulated figure.
+Each input drives the input array and also the adder's feed-forward capacitors with their bottom-plate
+holds, which it charges in phase 1 and which are reset to VCM in phase 2, and the array's bottom
+plates and the bootstrapped switches add capacitance of their own. Each clock an input pin recharges
+the input array of its own side and of the other side by Cs·Vdiff each (Cs = 7 Cu = 522 fF), so the
+array alone draws a mean current of 2·Cs·fs·Vdiff, a differential input resistance of 1/(2·Cs·fs).
 
-| Speed | Input resistance | Mean current at 0.6 V differential |
+The table gives 1/(2·Cs·fs), which counts the input array alone: its resistances are upper bounds and
+its currents lower bounds. The real input resistance is lower, and each pin also draws a common-mode
+current, which the table does not give. The figures are estimates from the capacitance, not simulated
+ones.
+
+| Speed | Input resistance (input array alone, upper bound) | Mean current at 0.6 V differential (lower bound) |
 |---|---|---|
 | Precision | 50 MΩ | 12 nA |
 | Scan | 3.1 MΩ | 192 nA |
@@ -79,7 +85,10 @@ holds 2,186 µm² of cells), it comes to about 15,000 µm².
 
 Every row of the specification and of the project is listed with its worst figure at each corner and
 where the figure comes from: the transistor schematic (with the extracted core of integrator 1 where
-the bench holds it), the extracted core alone, the real-number model, or the logic.
+the bench holds it), the extracted core alone, the real-number model, or the logic. The inl row comes
+from the model, which leaves out the distortion of the bootstrapped input switches and the voltage
+coefficient of cap_cmim (Real-number model, section What the model leaves out), so its figure is the
+loop's own linearity and not that of the input path.
 
 <!-- tables: written by python3 -m junrot.datasheet from the signoff run; do not edit -->
 
@@ -170,7 +179,9 @@ the shaded band is the signal band.
 ![Model output spectrum](plots/spectrum.png)
 
 The model's DC INL over 33 levels from -0.56 V to 0.56 V after a best-fit line, at every corner and
-both speeds, with the DWA rotating and one fixed draw of unit mismatch and comparator offsets.
+both speeds, with the DWA rotating and one fixed draw of unit mismatch and comparator offsets. The
+model leaves out the input switches' distortion and the capacitors' voltage coefficient, so the curve
+is the loop's own linearity and not that of the input path.
 
 ![Model INL](plots/inl.png)
 
