@@ -407,3 +407,10 @@ Planted bias fault voided a precision run
    refused to run. A row with a run that gives no value is not a row that fails, so the fault was
    not counted as caught. The planted slip now puts that switch's drain on VBPC, which changes
    nothing in precision and starves OTA1 in scan (13 to 69 % of a step left, INL 456 to 1308 uV).
+
+INL tie broken by the machine's BLAS kernel
+   junrot.linearity.inl says that on a tie of largest residuals the first one counts, and its case
+   of a symmetric bow over 33 levels expects the lower end. On a host whose OpenBLAS picked another
+   kernel for the fit's sums, the two ends came out 2e-16 V apart, the upper one won and the case
+   failed; with OPENBLAS_CORETYPE set to Haswell it passed. The tie is now taken within 64 rounding
+   steps of the larger of the outputs and the residuals, far below any INL figure the project gives.

@@ -61,7 +61,11 @@ def inl(inputs, outputs):
     gain = np.dot(centred, outputs - outputs.mean()) / np.dot(centred, centred)
     offset = outputs.mean() - gain * inputs.mean()
     residuals = outputs - (gain * inputs + offset)
-    index = int(np.argmax(np.abs(residuals)))
+    # A tie is a tie within rounding: the sums above round differently with the BLAS kernel that
+    # the machine picks, which parted the two ends of a symmetric bow by 2e-16 V on one host.
+    magnitude = np.abs(residuals)
+    tolerance = 64 * np.finfo(float).eps * max(float(np.max(np.abs(outputs))), float(magnitude.max()))
+    index = int(np.flatnonzero(magnitude >= magnitude.max() - tolerance)[0])
     return Fit(float(gain), float(offset), residuals, float(residuals[index]), index)
 
 
