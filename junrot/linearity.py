@@ -46,7 +46,7 @@ def inl(inputs, outputs):
     """Least-squares line of outputs against inputs and the residuals from it.
 
     A residual is the output minus the line. `worst` is the residual of largest magnitude, with
-    its sign, and `worst_index` its place; on a tie the first one counts.
+    its sign, and `worst_index` its place; on a tie within rounding the first one counts.
     """
     inputs = finite_record(inputs, "inputs")
     outputs = finite_record(outputs, "outputs")
