@@ -98,12 +98,12 @@ The CI run of 46c8376 took 2186 s of wall time on eight cores and 16,624 s of CP
 fourteen loop runs took 12,840 s of it, the start-up runs 722 s, the settling runs of both
 configurations about 760 s, the flash bench 718 s and the comparator's 30 mismatch samples 997 s;
 the OTA and block benches, the layout checks and the planted faults take the rest. On a machine of
-two cores the same run would need about 139 minutes against CI's 120, so the account of about
-11,000 CPU-seconds is missed by about half, and the loop runs alone exceed it.
+two cores the same run would need about 139 minutes against CI's 120, so the account of 10,000
+CPU-seconds is missed by two thirds, and the loop runs alone exceed it.
 
 The CI run of f54723b took 2323 s of wall time on eight cores and 18,336 s of CPU in all, with the
 loop runs at 1018 to 1190 s in precision and 849 to 958 s in scan (0 to 1 split a run). Against the
-account of about 11,000 CPU-seconds that is 67 % over, about 153 minutes on two cores. Its loop
+account of 10,000 CPU-seconds that is 83 % over, about 153 minutes on two cores. Its loop
 runs took 331 to 446 points and 1270 to 1862 Newton iterations a clock, near those of the run of
 46c8376; the CPU a point rises with the load on the machine (a scan piece of eight clocks took 27 s alone and 30 to
 55 s with seven other runs beside it).
@@ -113,6 +113,13 @@ their faults, took 2474 s of wall time on eight cores and 18,315 s of CPU in all
 runs took 744 to 1111 s each of ngspice CPU (12,903 s together), and the model's block runs and
 model in each of them a further 37 to 71 s. The six model bench runs took 48 to 66 s each, about
 four fifths of it in the block runs (the flash search and the settling step take most), and the DWA
-flow 188 s. Against the account of about 11,000 CPU-seconds that is 67 % over, about 153 minutes on
+flow 188 s. Against the account of 10,000 CPU-seconds that is 83 % over, about 153 minutes on
 two cores, and the loop runs alone still exceed it. An earlier CI run of a5f584f, with the first
 form of the bias fault, took 2758 s of wall time while two reference runs shared the machine.
+
+The CI run of 1a0d907 took 1765 s of wall time on eight cores and 13,035 s of CPU in all. Its
+fourteen loop runs took 548 to 744 s each of ngspice CPU (8,998 s together; 548 to 594 s in scan,
+681 to 744 s in precision), and the model's block runs and model in each of them a further 29 to
+37 s. Against the account of 10,000 CPU-seconds that is 30 % over, and every loop run is over its
+540 s. The loop's netlists and benches are those of the run of 4ea9569, so the lower CPU comes from
+the machine that ran it and its load, not from the circuit.
